@@ -18,15 +18,16 @@ XMinn   mirror inn    tail  tail sg13_lv_pmos w=30u  l=3u  ng=3 ; body on tail t
 * Each side is one composite device: the wide top transistor in weak
 * inversion cascodes the three long ones below, which set the current and
 * the matching (135 um2) and run in triode. A plain L = 10 um NMOS gives
-* only 5 MOhm here, which held the first stage to 44 dB.
+* only 5 MOhm here, which held the first stage to 44 dB. The lower
+* three are 6 um wide so that their drop leaves XMoutt saturated at ff.
 XMdiot  mirror mirror dio1  vss  sg13_lv_nmos w=40u  l=2u  ng=4 ; vgs 130 mV, gm/id 31.5
-XMdio1  dio1   mirror dio2  vss  sg13_lv_nmos w=4.5u l=10u      ; stack vgs 303 mV at 400 nA
-XMdio2  dio2   mirror dio3  vss  sg13_lv_nmos w=4.5u l=10u
-XMdio3  dio3   mirror vss   vss  sg13_lv_nmos w=4.5u l=10u
-XMoutt  first  mirror out1  vss  sg13_lv_nmos w=40u  l=2u  ng=4 ; vds 217 mV against vdsat 108 mV
-XMout1  out1   mirror out2  vss  sg13_lv_nmos w=4.5u l=10u
-XMout2  out2   mirror out3  vss  sg13_lv_nmos w=4.5u l=10u
-XMout3  out3   mirror vss   vss  sg13_lv_nmos w=4.5u l=10u
+XMdio1  dio1   mirror dio2  vss  sg13_lv_nmos w=6u   l=10u      ; stack drop 151 mV, 202 mV at ff 85 C
+XMdio2  dio2   mirror dio3  vss  sg13_lv_nmos w=6u   l=10u
+XMdio3  dio3   mirror vss   vss  sg13_lv_nmos w=6u   l=10u
+XMoutt  first  mirror out1  vss  sg13_lv_nmos w=40u  l=2u  ng=4 ; vds 240 mV against vdsat 108 mV, 27 mV spare at ff 85 C
+XMout1  out1   mirror out2  vss  sg13_lv_nmos w=6u   l=10u
+XMout2  out2   mirror out3  vss  sg13_lv_nmos w=6u   l=10u
+XMout3  out3   mirror vss   vss  sg13_lv_nmos w=6u   l=10u
 
 * second stage
 * Sized for 1.6 uA at a vgs 90 mV above the mirror's, so the first-stage
@@ -35,6 +36,6 @@ XMout3  out3   mirror vss   vss  sg13_lv_nmos w=4.5u l=10u
 XMcs    out    first  vss   vss  sg13_lv_nmos w=2u   l=8u       ; gm 15.3 uS, ro 3.1 MOhm, cgg 117 fF
 
 * compensation
-XRz     first  zc     vss   rppd w=0.5u l=240u                  ; 125 kOhm, about 2 / gm6 for the 2 pF load of A3
+XRz     first  zc     vss   rppd w=0.5u l=360u                  ; 187 kOhm, zero near 300 kHz for A3's 2 pF and quad
 XCc     zc     out    cap_cmim w=51.6u l=51.6u                  ; 4.0 pF, GBW 440 kHz
 .ends sabinamp_opamp
