@@ -45,11 +45,15 @@ so far are listed below, with A2's figure from the ac bench.
 1   plain NMOS mirror, L = 10 um, first stage    44 dB    not run  not run
 2   composite mirror, 40u/2u over 3 x 4.5u/10u   64.5 dB  68.2 dB  58.2 dB
 3   input pair 20u/2u to 30u/3u                  66.2 dB  69.9 dB  59.8 dB
+4   gain network units 25 kOhm to 46 kOhm        67.7 dB  71.1 dB  61.9 dB
 ==  ===========================================  =======  =======  =======
 
-Attempt 3 is the committed design (full run). The gain row itself is met
-at every corner (25.86 dB at fast in the full run), and the aim stays on
-the pending list with its best figure.
+Attempt 4 is the committed design (full run). It also carries the wider
+mirror stack of section 7, which alone costs A2 0.6 dB at fast. The
+heavier gain network halves the part of the load that it draws, so A2 now
+drives about 500 kOhm. The gain row is met at every corner (25.90 dB at
+fast in the full run), and the aim stays on the pending list with its best
+figure.
 
 Split at the first-stage output, A2 gives 54.5 dB in its first stage and
 11.7 dB in its second at tt, and 52.9 dB and 7.0 dB at fast (ac bench with
@@ -88,6 +92,8 @@ the zero moves toward the right half-plane. With the committed design and
 that Rz, the stability bench reads 32 to 38 degrees at tt and fast (worst
 of balance and both full-scale ends). Rz was lengthened to 240 um
 (125 kOhm), which gives 57.7 degrees or more on every loop in the full run.
+It was raised again to 360 um (187 kOhm) for a margin of 60 degrees, as
+section 8 describes.
 
 5. Bench faults
 ===============
@@ -138,3 +144,95 @@ With pd high the channel draws 0.96 nA at tt, 0.06 nA at slow and 19.0 nA
 at fast (startup bench, full run), counted from vdd, iref and ref together.
 The own row holds it below 50 nA, so a stuck series switch or a missing
 pull-up, which leaves hundreds of nA flowing, fails it.
+
+7. Saturation margin at the fast corner
+=======================================
+
+XMoutt, the top device of the composite mirror's output side, had 2.9 mV
+of vds above vdsat in A3 at fast (ac bench, full run), and 30 mismatch
+samples at fast read -2.1 to 6.3 mV. At ff, 85 C the triode stack under
+it drops 202 mV, and the first-stage output (the second-stage vgs) sits at
+only 344 mV. The own row saturation now asks for 20 mV at every corner,
+and the row saturation_mismatch holds every sample of a 30-sample run at
+fast above 0 mV. The changes tried are listed below (ac and stability
+benches at fast, scratch copies).
+
+==  ==================================  ===========  =========  ============
+#   Change                              saturation   A2 gain    pm_diffamp
+==  ==================================  ===========  =========  ============
+1   second stage 2u/8u to 1.5u/8u       40.1 mV      57.4 dB    54.3 deg
+2   second stage 2u/8u to 2u/10u        28.2 mV      58.2 dB    54.6 deg
+3   mirror stack 4.5 um to 6 um wide    27.4 mV      59.3 dB    57.0 deg
+==  ==================================  ===========  =========  ============
+
+A weaker second stage lifts the first-stage output but loses gm6, and with
+it phase margin and gain. Change 3 was kept, because the wider stack drops
+less and costs little else. The full run gives 27.4 mV at fast, and the
+mismatch run 22.3 to 30.9 mV (mean 26.9 mV, sigma 2.0 mV).
+
+8. Phase margin of 60 degrees
+=============================
+
+A3 had 57.7 degrees at fast, at the full-scale end where it sources current
+into the quad (stability bench, full run). The quad's 500 kOhm at A3's
+inputs and the input pair's gate capacitance put a pole near 1 MHz in A3's
+loop, and the second stage's pole into 2 pF lies nearby. Each change below
+was tried on top of section 7's change 3 (stability and ac benches at
+fast, scratch copies).
+
+==  ==========================  ============  ==========  ==========
+#   Change                      pm_diffamp    lowest GBW  bandwidth
+==  ==========================  ============  ==========  ==========
+1   Rz 240 um to 300 um          62.7 deg      268 kHz     15.1 kHz
+2   Rz 240 um to 360 um          68.1 deg      277 kHz     14.9 kHz
+3   Cc 4.0 pF to 5.0 pF          63.2 deg      219 kHz     12.1 kHz
+==  ==========================  ============  ==========  ==========
+
+Change 2 was kept (187 kOhm). It moves the compensation zero down to about
+300 kHz, so it cancels more of the second pole and costs no area. A larger
+MIM would have taken 700 um2 more and brought the lowest GBW close to its
+200 kHz row. The full run with every change of sections 7 to 9 gives the
+following margins, each the worst of the bench's loop breaks at balance
+and at both full-scale ends.
+
+=================  =========  =========  =========
+Loop               tt         slow       fast
+=================  =========  =========  =========
+inp buffer         73.4 deg   70.1 deg   72.8 deg
+inn buffer         74.3 deg   70.6 deg   73.6 deg
+A3                 72.9 deg   74.3 deg   68.0 deg
+=================  =========  =========  =========
+
+The margins at the crossings of the supply, temperature and passive
+corners are in the sabinamp crossing runs.
+
+9. Gain spread over mismatch
+============================
+
+The gain network's 16.8 um2 units left a DC gain of 19.53 to 20.24 over the
+offset bench's 30 samples at tt (sigma 0.207, about 1 %), mostly from R1's
+two units. The ac bench's 30 samples at fast gave 25.598 dB at 3 sigma below
+the mean. The own row gain_spread now holds ac.gain_db at 3 sigma about the
+mean of 30 samples within the specification's 25.6 to 26.4 dB, at tt, slow
+and fast. The units tried are listed below (ac bench with 30 samples at
+fast, and the stability bench at the three corners, scratch copies, with
+sections 7 and 8 in place).
+
+==  =====================  ========  ========  ===========  ===============
+#   Unit (rhigh)           mean      sigma     mean less    lowest buffer
+                                               3 sigma      margin
+==  =====================  ========  ========  ===========  ===============
+1   1u x 16.8u, 25 kOhm    25.85 dB  0.089 dB  25.59 dB     83.2 deg
+2   2u x 33.6u, 25 kOhm    25.85 dB  0.045 dB  25.72 dB     81.2 deg
+3   1.4u x 47u, 46 kOhm    25.90 dB  0.046 dB  25.76 dB     70.1 deg
+4   2u x 67.2u, 46 kOhm    25.90 dB  0.033 dB  25.80 dB     63.1 deg
+==  =====================  ========  ========  ===========  ===============
+
+Unit 3 was kept. It has the matching area of unit 2 and lightens the buffers'
+load, which lifts the mean gain at fast by 0.05 dB. Its larger R2 and
+R2's own capacitance lower the buffers' margins, and unit 4, with twice
+that capacitance, brings them near 60 degrees. The full run gives a gain
+spread of 25.76 to 26.12 dB at 3 sigma over the three corners, and the
+offset bench's 30 samples at tt now give a DC gain of 19.69 to 20.05
+(sigma 0.107). The quad was left as it is, since its legs mismatch by about
+0.14 % each and the spread is now set by R1.

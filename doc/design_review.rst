@@ -146,3 +146,51 @@ column gives what each copy read.
        high.
      - Own row pd_current (at most 50 nA, 19.0 nA at fast), and the planted
        fault pd_ignored, which reads 8114 nA at tt.
+
+3. Cases from the review of the channel
+=======================================
+
+The landed channel was run again, with ``signoff run`` and with
+``signoff sim`` at corners that the sign-off configuration does not name.
+Four cases needed work before the difference amplifier was drawn. The
+failing case, its fix and the covering row or run are given below. The
+figures of the fixes come from the full run on the schematic, and the
+design notes give the attempts behind each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - XMoutt in A3 had 2.9 mV of vds above vdsat at fast and 2.7 mV at
+       ff, 1.14 V, 85 C. Over 30 mismatch samples at fast it read -2.1 to
+       6.3 mV, so some parts left saturation.
+     - The triode stack under the mirror's top devices widened from 4.5 um
+       to 6 um, so it drops less (design notes, section 7).
+     - Own row saturation at 20 mV or more at every corner (27.4 mV at
+       fast), and own row saturation_mismatch over 30 samples at fast
+       (22.3 mV at worst).
+   * - C2
+     - A3's margin was 57.7 degrees at fast and at ss, 1.14 V, -20 C with
+       fast passives, which left 2.7 degrees for the drawn cell's parasitics.
+     - Rz raised from 125 kOhm to 187 kOhm (design notes, section 8).
+     - Stability bench at every corner (68.0 degrees at worst on the
+       schematic) and the crossing runs.
+   * - C3
+     - The gain row had 0.26 dB left at fast, because the buffers' loaded
+       open-loop gain was 59.8 dB there.
+     - The gain network's units went to 46 kOhm, which lightens the
+       buffers' load (61.9 dB at fast). The open-loop gain aim of 66 dB
+       stays on the pending list with its attempts.
+     - Gain and function rows on the extracted block, and the crossing
+       runs.
+   * - C4
+     - The gain spread over mismatch reached 25.598 dB at 3 sigma below the
+       mean at fast, set mostly by R1's two 16.8 um2 units.
+     - Gain network units of 65.8 um2 (1.4u x 47u), four times the area.
+     - Own row gain_spread, 3 sigma about the mean of 30 samples at tt,
+       slow and fast (25.76 dB at worst).
