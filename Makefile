@@ -9,7 +9,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac stability cmrr offset power noise function startup
 
-.PHONY: sim pair-noise test unit signoff
+.PHONY: sim pair-noise test unit signoff layout layout-picture
 
 # ----------------------------------------------------------------------------
 # Whole channel at typical
@@ -31,6 +31,23 @@ pair-noise:
 	      -e "s/^.param ngpair = .*/.param ngpair = $$3/" ../../benches/design/pair_noise.sp > pair_noise.sp; \
 	  PDK=ihp-sg13g2 ngspice -b pair_noise.sp | sed -n '/^Index/,/^$$/p'; \
 	done
+
+# ----------------------------------------------------------------------------
+# Layout of the difference amplifier
+# ----------------------------------------------------------------------------
+# klayout.db and klayout.lay come with $(PYTHON_EXE). The kit's PCells are
+# compiled into build/, so that the kit tree is never written.
+
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_RUN    := PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(KLAYOUT_PYTHON)
+
+layout:
+	$(KLAYOUT_RUN) layout/sabinamp_diffamp.py
+
+layout-picture: layout
+	$(KLAYOUT_RUN) layout/picture.py build/gds/sabinamp_diffamp.gds doc/sabinamp_diffamp_layout.png 800 620
+
+signoff: layout
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -10,8 +10,4 @@
 xquad inp pmid ref inn nmid fb vss sabinamp_quad
 xa3   pmid nmid out ibias vdd vss sabinamp_opamp
 
-* wire loads, quad taps to A3 inputs
-cw_pmid pmid vss 20f
-cw_nmid nmid vss 20f
-
 .ends sabinamp_diffamp

@@ -11,8 +11,10 @@ XMtail  tail   ibias  vdd   vdd  sg13_lv_pmos w=8u   l=10u ng=4 ; 4 units, 800 n
 XMload  out    ibias  vdd   vdd  sg13_lv_pmos w=16u  l=10u ng=8 ; 8 units, 1.6 uA, ro 55 MOhm
 
 * input pair
-XMinp   first  inp    tail  tail sg13_lv_pmos w=30u  l=3u  ng=3 ; 90 um2 for offset and flicker, gm/id 27.5, gm 11.0 uS
-XMinn   mirror inn    tail  tail sg13_lv_pmos w=30u  l=3u  ng=3 ; body on tail to keep vsg at 315 mV
+* Four fingers a side, because the layout draws each side as two halves in
+* ABBA order about one centroid, and three fingers cannot share one.
+XMinp   first  inp    tail  tail sg13_lv_pmos w=30u  l=3u  ng=4 ; 90 um2 for offset and flicker, gm/id 27.5, gm 11.0 uS
+XMinn   mirror inn    tail  tail sg13_lv_pmos w=30u  l=3u  ng=4 ; body on tail to keep vsg at 315 mV
 
 * mirror load
 * Each side is one composite device: the wide top transistor in weak
