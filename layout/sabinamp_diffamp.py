@@ -22,7 +22,7 @@ GDS = "build/gds/sabinamp_diffamp.gds"
 # and LVS merges them back.
 
 SIZE = {
-    # part      PCell     w         l         ng or count
+    # part      PCell     w         l         ng or segments
     "bias":    ("pmos",  "2u",     "10u",    1),
     "tail":    ("pmos",  "8u",     "10u",    4),
     "load":    ("pmos",  "16u",    "10u",    8),
@@ -62,7 +62,7 @@ pcells = {}
 
 
 def pcell(name, **params):
-    # The kit's PCells are made one at a time, and each size once
+    # one at a time, each size once
     key = (name, tuple(sorted(params.items())))
     if key not in pcells:
         pcells[key] = layout.create_cell(name, "SG13_dev", params)
@@ -290,13 +290,13 @@ def draw_quad():
             quad.tracks[net] = near_track(level) if y < 0 else far_track(level)
             quad.stub(xc, y, net)
     length = (len(units) - 1) * UNIT_PITCH + unit.dbbox().width()
-    quad.tie, quad.tie_length = ("ptap1", "vss"), length
+    quad.tie_length = length
     place(pcell("ptap1", w=f"{length:.2f}u", l="1u"),
           quad.t * db.DCplxTrans(0, near_track(TIE_LEVEL) - 0.5))
 
 
 quad.tracks["vss"] = ("metal1", near_track(TIE_LEVEL))
-quad.place(far_track(3) + 0.6, flip=True)
+quad.place(far_track(len(LEG) - 1) + 0.6, flip=True)
 draw_quad()
 quad_right = (len(units) - 1) * UNIT_PITCH + unit.dbbox().right
 
@@ -356,8 +356,8 @@ for i, net in enumerate(["pmid", "nmid", "vss", "tail", "ibias", "mirror", "firs
 # ----------------------------------------------------------------------------
 # From the top: the pair beside the quad's middle ends, the PMOS sources on
 # one NWell with a shared tie, the NMOS mirror rows with a shared tie, and
-# the MIM with Rz at the bottom. The pair starts under the quad's tracks in
-# the channel.
+# the MIM with Rz at the bottom. The pair starts below the quad's tracks,
+# which cross the channel.
 
 
 def stack(row, y_top, draw_tie=True):
@@ -388,9 +388,9 @@ box("nwell", column - 0.6, bias.global_y(bias.height() + 0.5),
 # ----------------------------------------------------------------------------
 # Compensation
 # ----------------------------------------------------------------------------
-# Rz's segments join at alternate ends, so that first and zc both leave at
-# the bottom. The MIM's top plate (TopMetal1) is zc, its bottom plate
-# (Metal5) is out.
+# Rz's segments (an even number) join at alternate ends, so that first and
+# zc both leave at the bottom. The MIM's top plate (TopMetal1) is zc, its
+# bottom plate (Metal5) is out.
 
 cc = part("cc")
 mim = shapes(cc, "metal5")[0]
@@ -401,8 +401,9 @@ place(cc, db.DCplxTrans(column, cc_y))
 rz = part("rz")
 rz_bottom, rz_top = shapes(rz, "metal1")
 rz_x = column + mim.right + 4.0
-rz_y = cc_y - rz_bottom.bottom
+rz_y = y - 0.6 - rz_top.top
 segments = SIZE["rz"][3]
+assert segments % 2 == 0
 for k in range(segments):
     x = rz_x + RZ_PITCH * k
     place(rz, db.DCplxTrans(x, rz_y))
@@ -412,17 +413,18 @@ for k in range(segments):
 
 # zc: Metal1 from the first segment to a stack up to TopMetal1, over to the plate
 zc = rz_bottom.moved(rz_x, rz_y)
-zc_x, zc_y = column + mim.right + 2.0, cc_y + 1.5
+zc_x = column + mim.right + 2.0
+zc_y = min(max(zc.center().y, cc_y + plate.bottom + 1.0), cc_y + plate.top - 1.0)
 place(pcell("via_stack", b_layer="Metal1", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
             vt1_columns=1, vt1_rows=1), db.DCplxTrans(zc_x, zc_y))
-box("metal1", zc_x - 0.15, zc.bottom, zc_x + 0.15, zc_y)
+box("metal1", zc_x - 0.15, zc.center().y, zc_x + 0.15, zc_y)
 box("metal1", zc_x - 0.15, zc.bottom, zc.right, zc.top)
 box("topmetal1", column + plate.right - 2.0, zc_y - 0.82, zc_x + 0.82, zc_y + 0.82)
 
 # first: from the last segment to a track below the MIM
 first = rz_bottom.moved(rz_x + RZ_PITCH * (segments - 1), rz_y)
 compensation = Row(0.0)
-compensation.tracks["first"] = cc_y + mim.bottom - 0.8
+compensation.tracks["first"] = min(cc_y + mim.bottom, first.bottom) - 0.8
 compensation.place(0.0)
 compensation.stub(first.center().x, first.bottom, "first", first.width())
 
