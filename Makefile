@@ -9,7 +9,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac stability cmrr offset power noise function startup
 
-.PHONY: sim pair-noise test unit signoff
+.PHONY: sim pair-noise crossings test unit signoff
 
 # ----------------------------------------------------------------------------
 # Whole channel at typical
@@ -31,6 +31,32 @@ pair-noise:
 	      -e "s/^.param ngpair = .*/.param ngpair = $$3/" ../../benches/design/pair_noise.sp > pair_noise.sp; \
 	  PDK=ihp-sg13g2 ngspice -b pair_noise.sp | sed -n '/^Index/,/^$$/p'; \
 	done
+
+# ----------------------------------------------------------------------------
+# Crossings of the ranges, outside CI
+# ----------------------------------------------------------------------------
+# A missed row still prints its figures. A run fails the target when any of
+# its rows has no value or signoff stops on an error.
+
+CROSSINGS      := fast_low_supply slow_fast_passives fast_slow_passives
+CROSSING_RUNS  := crossings/sabinamp.toml:ac crossings/sabinamp.toml:stability \
+                  crossings/sabinamp.toml:startup crossings/sabinamp_diffamp.toml:diffamp_loop
+
+crossings:
+	mkdir -p build/crossings
+	@failed=0; \
+	for corner in $(CROSSINGS); do \
+	  for run in $(CROSSING_RUNS); do \
+	    config=$${run%%:*}; bench=$${run##*:}; \
+	    log=build/crossings/$$bench.$$corner.log; \
+	    echo "---- signoff sim $$config $$bench --corner $$corner ----"; \
+	    signoff sim $$config $$bench --corner $$corner 2>&1 | tee $$log || true; \
+	    if ! grep -q '^row ' $$log || grep '^row ' $$log | grep -qvE '^row [^,]+, (met|missed) '; then \
+	      echo "crossings: $$bench at $$corner gave no figures"; failed=1; \
+	    fi; \
+	  done; \
+	done; \
+	exit $$failed
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

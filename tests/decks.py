@@ -21,12 +21,12 @@ FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)\s+=\s+([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\
                     re.IGNORECASE)
 
 
-def assemble(bench, standin, edits=()):
-    """The bench deck with the channel replaced by a stand-in from tests/cases."""
+def assemble(bench, standin, edits=(), cell="sabinamp"):
+    """The bench deck with the cell replaced by a stand-in from tests/cases."""
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     deck = [lines[0], HEADER.rstrip()]
     for line in lines[1:]:
-        if line.startswith(".include spice/sabinamp.spice"):
+        if line.startswith(f".include spice/{cell}.spice"):
             line = f".include {CASES / standin}"
         elif line.startswith(".include spice/"):
             continue
@@ -41,11 +41,11 @@ def assemble(bench, standin, edits=()):
     return text
 
 
-def run(bench, standin, folder, edits=()):
+def run(bench, standin, folder, edits=(), cell="sabinamp"):
     """Figures printed as 'name = value', and the whole output."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "run.sp").write_text(assemble(bench, standin, edits))
+    (folder / "run.sp").write_text(assemble(bench, standin, edits, cell))
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parent))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
                             capture_output=True, text=True, timeout=300)

@@ -15,6 +15,22 @@ def bridge_input(temp_c):
     return 0.1 * 100e3 / (100e3 + rntc) - 0.05
 
 
+def two_pole_loop(rout):
+    """Unity-gain frequency and phase margin of the stand-in difference amplifier."""
+    gain, f1, f2 = 1e4, 1 / (2 * math.pi * 1e6 * 8e-9), 1 / (2 * math.pi * rout * 2e-12)
+    low, high = 1.0, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if gain / math.sqrt((1 + (middle / f1) ** 2) * (1 + (middle / f2) ** 2)) > 1:
+            low = middle
+        else:
+            high = middle
+    return low, 180 - math.degrees(math.atan(low / f1) + math.atan(low / f2))
+
+
+DIFFAMP = "xdut inp inn ref out fb ibias vdd 0 sabinamp_diffamp"
+
+
 # known answers
 
 def test_power_counts_each_current_once(tmp_path):
@@ -34,6 +50,22 @@ def test_startup_final_gain_is_signed(tmp_path):
     figures, output = run("startup", "standin_inverted.spice", tmp_path)
     assert figures["final_gain_low"] == pytest.approx(-20.0, abs=0.01), output
     assert figures["final_gain_high"] == pytest.approx(-20.0, abs=0.01), output
+
+
+# margin falling toward the high end, and toward the low end
+
+@pytest.mark.parametrize("slope", [0.5, -0.5])
+def test_diffamp_loop_margin_of_a_two_pole_loop(tmp_path, slope):
+    edits = [(DIFFAMP, f"{DIFFAMP} slope={slope}")]
+    figures, output = run("diffamp_loop", "standin_diffamp.spice", tmp_path, edits,
+                          cell="sabinamp_diffamp")
+    margins = []
+    for setting, out in (("balance", 0.45), ("low", 0.21), ("high", 0.69)):
+        fu, margin = two_pole_loop(230e3 * (1 + slope * (out - 0.45) / 0.24))
+        margins.append(margin)
+        assert figures[f"out_{setting}_v"] == pytest.approx(out, abs=1e-3), output
+        assert figures[f"fu_{setting}_khz"] == pytest.approx(fu / 1e3, rel=0.01), output
+    assert figures["pm_deg"] == pytest.approx(min(margins), abs=0.3), output
 
 
 # worst of the three bridge settings, with the largest leak last or in the middle
@@ -60,4 +92,19 @@ def test_function_fails_when_the_sweep_is_cut_short(tmp_path):
     edits = [("tran 1u 1500u 0 0.5u", "tran 1u 1000u 0 0.5u")]
     figures, output = run("function", "standin_gain.spice", tmp_path, edits)
     assert "gain_end_high" not in figures and "gain_db" not in figures
+    assert "error" in output.lower()
+
+
+def test_diffamp_loop_fails_without_a_loop(tmp_path):
+    figures, output = run("diffamp_loop", "standin_diffamp_open.spice", tmp_path,
+                          cell="sabinamp_diffamp")
+    assert "pm_deg" not in figures
+    assert "error" in output.lower()
+
+
+def test_diffamp_loop_fails_when_the_sweep_ends_below_unity(tmp_path):
+    edits = [("ac dec 20 10 100meg", "ac dec 20 10 1k")]
+    figures, output = run("diffamp_loop", "standin_diffamp.spice", tmp_path, edits,
+                          cell="sabinamp_diffamp")
+    assert "pm_deg" not in figures
     assert "error" in output.lower()
