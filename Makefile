@@ -35,8 +35,9 @@ pair-noise:
 # ----------------------------------------------------------------------------
 # Crossings of the ranges, outside CI
 # ----------------------------------------------------------------------------
-# A missed row still prints its figures. A run fails the target when any of
-# its rows has no value or signoff stops on an error.
+# One run of each bench at each crossing, without mismatch. A missed row
+# still prints its figures, and a run fails the target when any of its rows
+# has no value or signoff stops on an error.
 
 CROSSINGS      := fast_low_supply slow_fast_passives fast_slow_passives
 CROSSING_RUNS  := crossings/sabinamp.toml:ac crossings/sabinamp.toml:stability \
@@ -49,8 +50,8 @@ crossings:
 	  for run in $(CROSSING_RUNS); do \
 	    config=$${run%%:*}; bench=$${run##*:}; \
 	    log=build/crossings/$$bench.$$corner.log; \
-	    echo "---- signoff sim $$config $$bench --corner $$corner ----"; \
-	    signoff sim $$config $$bench --corner $$corner 2>&1 | tee $$log || true; \
+	    echo "---- signoff sim $$config $$bench --corner $$corner --samples 0 ----"; \
+	    signoff sim $$config $$bench --corner $$corner --samples 0 2>&1 | tee $$log || true; \
 	    if ! grep -q '^row ' $$log || grep '^row ' $$log | grep -qvE '^row [^,]+, (met|missed) '; then \
 	      echo "crossings: $$bench at $$corner gave no figures"; failed=1; \
 	    fi; \

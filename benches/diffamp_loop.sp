@@ -14,17 +14,18 @@ vsp sp 0 {0.40+vdiff/2}
 vsn sn 0 {0.40-vdiff/2}
 
 * A1 and A2 as sources
-* Each side is R0 + (L || R1), fitted to the output impedance that an ac
-* current injected at outp meets in the channel at tt: 1.29 kOhm up to 300 Hz
-* (the buffer loop), inductive up to 20 kHz, and 30 to 60 kOhm from 40 kHz up.
-* The fit is within 35 % in magnitude above 40 kHz. The coupling between the
-* two outputs through the gain network is left out.
-rsp0 sp  sp1 1.3k
-lsp  sp1 inp 0.24
-rsp1 sp1 inp 51k
-rsn0 sn  sn1 1.3k
-lsn  sn1 inn 0.24
-rsn1 sn1 inn 51k
+* Each side is R0 + (L || R1), fitted to the impedance that an ac current
+* injected at outp meets in the channel at tt: 1.44 kOhm at DC, rising through
+* the buffer loop to 30 to 60 kOhm from 40 kHz to 1 MHz, where the fit holds
+* to 30 % in magnitude. In the channel the far output also moves against the
+* near one (0.9 of it at DC, 0.7 near 200 kHz), which no passive network
+* shows, so this bench reads up to a degree more margin than the channel's.
+rsp0 sp  sp1 1.44k
+lsp  sp1 inp 0.12
+rsp1 sp1 inp 48k
+rsn0 sn  sn1 1.44k
+lsn  sn1 inn 0.12
+rsn1 sn1 inn 48k
 
 * ref through 100 Ohm
 vref refs 0 0.45
