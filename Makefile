@@ -49,3 +49,15 @@ signoff:
 	done
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Latch-up and wide-line spacing on the drawn difference amplifier
+# ----------------------------------------------------------------------------
+
+PYTHON_EXE  ?= /opt/eda/bin/python3
+DIFFAMP_GDS := build/gds/sabinamp_diffamp.gds
+
+.PHONY: kit-rules
+
+kit-rules:
+	$(PYTHON_EXE) tests/kit_rules.py $(DIFFAMP_GDS) sabinamp_diffamp
