@@ -88,4 +88,4 @@ The project's tests and the whole sign-off run on each configuration, followed b
 make test
 ```
 
-`make pair-noise` repeats the one-device noise run of the input pair. `.ci/run` installs what the tests need and calls `make test`.
+`make pair-noise` repeats the one-device noise run of the input pair. `make crossings` runs the channel's ac, stability and startup benches and the difference amplifier's loop bench at the crossings of the supply, temperature and passive corners, outside CI, and the sabinamp crossing runs give their latest figures. `.ci/run` installs what the tests need and calls `make test`.
