@@ -39,6 +39,7 @@ cw_out   out   0 30f
 let pm_buffer_p_deg = 1000
 let pm_buffer_n_deg = 1000
 let pm_diffamp_deg  = 1000
+let loops_measured  = 0
 
 * loops: 1 A1 alone, 2 A2 alone, 3 and 4 both buffers in phase seen at A1
 * and at A2, 5 A3
@@ -107,6 +108,9 @@ foreach temp_ntc 25 12.5 38.5
     * fold into -180..180, since cph may start a turn away
     let pm = pm - 360*floor((pm+180)/360)
     echo "loop $loop at NTC $temp_ntc C: unity at $&fu Hz, margin $&pm deg"
+    * This line fails when pm is missing, so a loop without a crossing is
+    * not counted and no figure is printed.
+    let loops_measured = loops_measured + 1 + 0*pm
 
     if $loop = 1 | $loop = 3
       if pm < pm_buffer_p_deg
@@ -126,6 +130,10 @@ foreach temp_ntc 25 12.5 38.5
   end
 end
 
-print pm_buffer_p_deg pm_buffer_n_deg pm_diffamp_deg
+if loops_measured = 15
+  print pm_buffer_p_deg pm_buffer_n_deg pm_diffamp_deg
+else
+  echo "error: the loop crossed 0 dB in only $&loops_measured of 15 breaks"
+end
 .endc
 .end
