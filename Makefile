@@ -5,7 +5,8 @@
 SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 
-PYTHON  ?= python3
+PYTHON     ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac stability cmrr offset power noise function startup
 
@@ -15,7 +16,7 @@ BENCHES := ac stability cmrr offset power noise function startup
 # Whole channel at typical
 # ----------------------------------------------------------------------------
 
-sim:
+sim: layout
 	for bench in $(BENCHES); do \
 	  signoff sim signoff/sabinamp.toml $$bench --corner tt; \
 	done
@@ -24,7 +25,7 @@ sim:
 pair-noise:
 	mkdir -p build/pair_noise
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/pair_noise/
-	cd build/pair_noise && for size in "30u 3u 3" "20u 2u 2"; do \
+	cd build/pair_noise && for size in "30u 3u 4" "20u 2u 2"; do \
 	  set -- $$size; \
 	  echo "pair device w=$$1 l=$$2 ng=$$3"; \
 	  sed -e "s/^.param wpair = .*/.param wpair = $$1/" -e "s/^.param lpair = .*/.param lpair = $$2/" \
@@ -41,9 +42,10 @@ pair-noise:
 
 CROSSINGS      := fast_low_supply slow_fast_passives fast_slow_passives
 CROSSING_RUNS  := crossings/sabinamp.toml:ac crossings/sabinamp.toml:stability \
-                  crossings/sabinamp.toml:startup crossings/sabinamp_diffamp.toml:diffamp_loop
+                  crossings/sabinamp.toml:startup crossings/sabinamp.toml:function \
+                  crossings/sabinamp_diffamp.toml:diffamp_loop
 
-crossings:
+crossings: layout
 	mkdir -p build/crossings
 	@failed=0; \
 	for corner in $(CROSSINGS); do \
@@ -52,7 +54,7 @@ crossings:
 	    log=build/crossings/$$bench.$$corner.log; \
 	    echo "---- signoff sim $$config $$bench --corner $$corner --samples 0 ----"; \
 	    signoff sim $$config $$bench --corner $$corner --samples 0 2>&1 | tee $$log || true; \
-	    if ! grep -q '^row ' $$log || grep '^row ' $$log | grep -qvE '^row [^,]+, (met|missed) '; then \
+	    if ! grep -q '^row ' $$log || grep '^row ' $$log | grep -qvE '^row [^,]+, (met|missed)[ :]'; then \
 	      echo "crossings: $$bench at $$corner gave no figures"; failed=1; \
 	    fi; \
 	  done; \
@@ -80,7 +82,7 @@ signoff: layout
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: unit signoff
+test: unit kit-rules signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -98,10 +100,7 @@ signoff:
 # Latch-up and wide-line spacing on the drawn difference amplifier
 # ----------------------------------------------------------------------------
 
-PYTHON_EXE  ?= /opt/eda/bin/python3
-DIFFAMP_GDS := build/gds/sabinamp_diffamp.gds
-
 .PHONY: kit-rules
 
-kit-rules:
-	$(PYTHON_EXE) tests/kit_rules.py $(DIFFAMP_GDS) sabinamp_diffamp
+kit-rules: layout
+	$(PYTHON_EXE) tests/kit_rules.py build/gds/sabinamp_diffamp.gds sabinamp_diffamp

@@ -16,7 +16,7 @@ op
 let bridge_mv = 1000*(v(inp)-v(inn))
 let v1st_a1 = v(xdut.xa1.first)
 let v1st_a2 = v(xdut.xa2.first)
-let v1st_a3 = v(xdut.xdiff.xa3.first)
+let v1st_a3 = v(xdut.xdiff.xa3_first)
 print bridge_mv v1st_a1 v1st_a2 v1st_a3
 let v1st_min_v = min(v1st_a1, min(v1st_a2, v1st_a3))
 print v1st_min_v
@@ -24,7 +24,7 @@ print v1st_min_v
 * saturation: vds less vdsat of each device that must be saturated,
 * leaving out the triode devices under each composite mirror device
 let sat_margin_mv = 1e6
-foreach amp xa1 xa2 xdiff.xa3
+foreach amp xa1 xa2
   foreach dev xmtail xmload xminp xminn
     let margin = @n.xdut.{$amp}.{$dev}.nsg13_lv_pmos[vds]-@n.xdut.{$amp}.{$dev}.nsg13_lv_pmos[vdss]
     let sat_margin_mv = min(sat_margin_mv, 1000*margin)
@@ -38,6 +38,27 @@ foreach dev xma1_c xma2_c xma3_c xma1_1 xma2_1 xma3_1
   let margin = @n.xdut.xbias.{$dev}.nsg13_lv_nmos[vds]-@n.xdut.xbias.{$dev}.nsg13_lv_nmos[vdss]
   let sat_margin_mv = min(sat_margin_mv, 1000*margin)
 end
+
+* A3 is extracted, and extraction renumbers its devices, so each vds comes
+* from A3's nets and each vdsat from A1's twin, which carries the same
+* current at nearly the same terminal voltages.
+let vds_a3 = vector(6)
+let vds_a3[0] = v(vdd)-v(xdut.xdiff.xa3_tail)
+let vds_a3[1] = v(vdd)-v(out)
+let vds_a3[2] = v(xdut.xdiff.xa3_tail)-v(xdut.xdiff.xa3_first)
+let vds_a3[3] = v(xdut.xdiff.xa3_tail)-v(xdut.xdiff.xa3_mirror)
+let vds_a3[4] = v(xdut.xdiff.xa3_first)-v(xdut.xdiff.xa3_out1)
+let vds_a3[5] = v(out)
+let vdsat_a1 = vector(6)
+let vdsat_a1[0] = @n.xdut.xa1.xmtail.nsg13_lv_pmos[vdss]
+let vdsat_a1[1] = @n.xdut.xa1.xmload.nsg13_lv_pmos[vdss]
+let vdsat_a1[2] = @n.xdut.xa1.xminp.nsg13_lv_pmos[vdss]
+let vdsat_a1[3] = @n.xdut.xa1.xminn.nsg13_lv_pmos[vdss]
+let vdsat_a1[4] = @n.xdut.xa1.xmoutt.nsg13_lv_nmos[vdss]
+let vdsat_a1[5] = @n.xdut.xa1.xmcs.nsg13_lv_nmos[vdss]
+let sat_a3_mv = 1000*vecmin(vds_a3-vdsat_a1)
+print sat_a3_mv
+let sat_margin_mv = min(sat_margin_mv, sat_a3_mv)
 print sat_margin_mv
 
 alter vsig ac = 1

@@ -6,8 +6,10 @@ The channel is signed off at three locked corners, in which supply,
 temperature and the passive corners move together with the MOS process.
 The specification's ranges (supply 1.14 to 1.26 V, temperature -20 to
 85 C) also allow them to cross. Each block's shortest benches were run once
-at these crossings on the schematic, outside CI. The figures below are
-from ``make crossings`` on the committed cells.
+at these crossings, outside CI. The figures below are from ``make
+crossings`` on the committed cells, with the difference amplifier as its
+extracted layout, and section 5 keeps the phase margins of the schematic
+from before the block was drawn.
 
 1. Crossing corners
 ===================
@@ -31,25 +33,28 @@ fast_slow_passives    ff       1.14 V  85 C         wcs
 The corners are kept in ``crossings/corners.toml``, which is only included
 and is not a configuration of its own. ``crossings/sabinamp.toml`` includes
 ``signoff/sabinamp.toml`` with these corners, and
-``crossings/sabinamp_diffamp.toml`` includes the locked limits of the
-difference amplifier with these corners, the block's schematic and the
-diffamp_loop bench. Both stay out of ``signoff/``, so CI, which runs every
-configuration there, does not run them. signoff refuses a corner that
-changes a locked one, so the crossings can only be added under new names.
+``crossings/sabinamp_diffamp.toml`` includes the drawn block's
+configuration ``signoff/sabinamp_diffamp.toml`` with them. Both stay out
+of ``signoff/``, so CI, which runs every configuration there, does not run
+them. signoff refuses a corner that changes a locked one, so the crossings
+can only be added under new names.
 
-``make crossings`` runs every bench once at every crossing as
-``signoff sim CONFIG BENCH --corner NAME --samples 0`` and keeps each
-output in ``build/crossings/BENCH.NAME.log``. A missed row is printed and
-does not stop the target. A row with no value, or a run that signoff
-stops, fails it. The benches and their configurations are given below.
+``make crossings`` builds the layout, runs every bench once at every
+crossing as ``signoff sim CONFIG BENCH --corner NAME --samples 0`` and
+keeps each output in ``build/crossings/BENCH.NAME.log``. A missed row is
+printed and does not stop the target. A row with no value, or a run that
+signoff stops, fails it. The benches and their configurations are given
+below.
 
 ============  ===============================  ============================
 Bench         Configuration                    Block
 ============  ===============================  ============================
-ac            crossings/sabinamp.toml          channel
-stability     crossings/sabinamp.toml          channel
-startup       crossings/sabinamp.toml          channel
-diffamp_loop  crossings/sabinamp_diffamp.toml  difference amplifier alone
+ac            crossings/sabinamp.toml          channel, A3 extracted
+stability     crossings/sabinamp.toml          channel, A3 extracted
+startup       crossings/sabinamp.toml          channel, A3 extracted
+function      crossings/sabinamp.toml          channel, A3 extracted
+diffamp_loop  crossings/sabinamp_diffamp.toml  difference amplifier alone,
+                                               extracted
 ============  ===============================  ============================
 
 3. Channel
@@ -63,12 +68,12 @@ Each is held to the locked row or own row named beside it.
 Figure           Row and limit                   fast_low_supply  slow_fast_passives  fast_slow_passives
 ===============  ==============================  ===============  ==================  ==================
 gain_db          gain, 25.6 to 26.4 dB (locked)  25.90 dB         25.96 dB            25.94 dB
-bw_khz           bandwidth, 5 kHz min (locked)   16.2 kHz         23.4 kHz            14.0 kHz
+bw_khz           bandwidth, 5 kHz min (locked)   16.2 kHz         23.5 kHz            14.1 kHz
 sat_margin_mv    saturation, 20 mV min (own)     27.1 mV          106.0 mV            28.3 mV
 v1st_min_v       first_stage, 0.2 V min (own)    0.344 V          0.432 V             0.345 V
-aol_buffer_db    aol_buffer, 66 dB min (own)     61.9 dB, missed  67.3 dB             65.9 dB, missed
-aol_a3_db        aol_diffamp, 66 dB min (own)    68.6 dB          73.2 dB             70.6 dB
-gbw_min_khz      gbw, 200 kHz min (own)          301 kHz          589 kHz             341 kHz
+aol_buffer_db    aol_buffer, 66 dB min (own)     61.9 dB, missed  67.4 dB             65.9 dB, missed
+aol_a3_db        aol_diffamp, 66 dB min (own)    68.7 dB          73.2 dB             70.7 dB
+gbw_min_khz      gbw, 200 kHz min (own)          302 kHz          579 kHz             342 kHz
 ===============  ==============================  ===============  ==================  ==================
 
 The stability bench figures below come from
@@ -79,11 +84,11 @@ both full-scale ends.
 ===============  ==============================  ===============  ==================  ==================
 Figure           Row and limit                   fast_low_supply  slow_fast_passives  fast_slow_passives
 ===============  ==============================  ===============  ==================  ==================
-pm_buffer_p_deg  pm_buffer_p, 55 deg min         72.7 deg         70.3 deg            77.7 deg
+pm_buffer_p_deg  pm_buffer_p, 55 deg min         72.8 deg         70.3 deg            77.7 deg
                  (locked)
-pm_buffer_n_deg  pm_buffer_n, 55 deg min         73.6 deg         71.5 deg            78.4 deg
+pm_buffer_n_deg  pm_buffer_n, 55 deg min         73.6 deg         71.5 deg            78.5 deg
                  (locked)
-pm_diffamp_deg   pm_diffamp, 55 deg min          68.0 deg         69.4 deg            76.1 deg
+pm_diffamp_deg   pm_diffamp, 55 deg min          67.2 deg         68.5 deg            75.3 deg
                  (locked)
 ===============  ==============================  ===============  ==================  ==================
 
@@ -95,11 +100,26 @@ full-scale ends.
 ===============  ==============================  ===============  ==================  ==================
 Figure           Row and limit                   fast_low_supply  slow_fast_passives  fast_slow_passives
 ===============  ==============================  ===============  ==================  ==================
-settle_us        startup, 500 us max (locked)    61.3 us          43.9 us             69.5 us
-pd_current_na    pd_current, 50 nA max (own)     18.5 nA          0.06 nA             18.4 nA
+settle_us        startup, 500 us max (locked)    61.3 us          43.8 us             69.4 us
+pd_current_na    pd_current, 50 nA max (own)     18.5 nA          0.06 nA             18.3 nA
 final_gain_low   startup_final_low, 19.06 to     19.63            19.81               19.73
                  20.89 (own)
 final_gain_high  startup_final_high, 19.06 to    19.80            19.89               19.89
+                 20.89 (own)
+===============  ==============================  ===============  ==================  ==================
+
+The function bench figures below come from
+``signoff sim crossings/sabinamp.toml function --corner NAME --samples 0``.
+The gain is taken between the full-scale ends of the bridge sweep.
+
+===============  ==============================  ===============  ==================  ==================
+Figure           Row and limit                   fast_low_supply  slow_fast_passives  fast_slow_passives
+===============  ==============================  ===============  ==================  ==================
+gain_db          function, 25.6 to 26.4 dB       25.89 dB         25.95 dB            25.94 dB
+                 (locked)
+gain_end_low     function_end_low, 19.06 to      19.63            19.81               19.73
+                 20.89 (own)
+gain_end_high    function_end_high, 19.06 to     19.80            19.89               19.89
                  20.89 (own)
 ===============  ==============================  ===============  ==================  ==================
 
@@ -116,39 +136,44 @@ The inputs sit around 0.40 V, with inp - inn at 0 V and at -0.24 V and
 worst margin of the three settings.
 
 The figures below come from
-``signoff sim crossings/sabinamp_diffamp.toml diffamp_loop --corner NAME --samples 0``.
+``signoff sim crossings/sabinamp_diffamp.toml diffamp_loop --corner NAME --samples 0``
+on the extracted cell.
 
 ===============  ==============================  ===============  ==================  ==================
 Figure           Row and limit                   fast_low_supply  slow_fast_passives  fast_slow_passives
 ===============  ==============================  ===============  ==================  ==================
-pm_deg           pm_diffamp, 55 deg min          68.8 deg         69.7 deg            76.8 deg
+pm_deg           pm_diffamp, 55 deg min          68.0 deg         68.8 deg            75.9 deg
                  (locked, block alone)
-fu_balance_khz   none                            183 kHz          268 kHz             164 kHz
-fu_low_khz       none                            163 kHz          268 kHz             145 kHz
-fu_high_khz      none                            180 kHz          263 kHz             162 kHz
+fu_balance_khz   none                            182 kHz          266 kHz             163 kHz
+fu_low_khz       none                            161 kHz          266 kHz             144 kHz
+fu_high_khz      none                            178 kHz          261 kHz             161 kHz
 out_balance_v    none                            0.451 V          0.450 V             0.451 V
 out_low_v        none                            0.212 V          0.211 V             0.211 V
 out_high_v       none                            0.690 V          0.690 V             0.690 V
 ===============  ==============================  ===============  ==================  ==================
 
-The block alone reads up to 0.8 degrees more than A3's loop in the
-channel, because a passive source network cannot show how the far buffer
-output moves against the near one. The comparison below is from the same
-command at the locked corners and from
-``signoff sim signoff/sabinamp.toml stability --corner NAME``.
+5. Phase margins on the schematic
+=================================
 
-====================  ===============  ===============
-Corner                Block alone      In the channel
-====================  ===============  ===============
-tt                    73.4 deg         72.9 deg
-slow                  74.6 deg         74.3 deg
-fast                  68.9 deg         68.0 deg
-fast_low_supply       68.8 deg         68.0 deg
-slow_fast_passives    69.7 deg         69.4 deg
-fast_slow_passives    76.8 deg         76.1 deg
-====================  ===============  ===============
+Before the block was drawn, the same crossings were run on the schematic,
+with 20 fF wire loads on A3's inputs and the input pair at three fingers.
+The stability bench and the diffamp_loop bench on the block's schematic
+gave the margins below.
 
-5. Misses
+====================  ===============  ==================  ==================
+Loop                  fast_low_supply  slow_fast_passives  fast_slow_passives
+====================  ===============  ==================  ==================
+inp buffer            72.7 deg         70.3 deg            77.7 deg
+inn buffer            73.6 deg         71.5 deg            78.4 deg
+A3 in the channel     68.0 deg         69.4 deg            76.1 deg
+A3 alone              68.8 deg         69.7 deg            76.8 deg
+====================  ===============  ==================  ==================
+
+Every loop held 60 degrees or more at every crossing on the schematic, as
+at the three locked corners. Against these figures the drawn and
+extracted cell costs A3 0.8 to 0.9 degrees at the crossings.
+
+6. Misses
 =========
 
 No locked row misses at any crossing. The own row aol_buffer misses at
@@ -157,11 +182,9 @@ fast_low_supply (61.9 dB, as at the fast corner) and at fast_slow_passives
 design notes, section 2).
 
 The design aims hold at every crossing. Every phase margin is at least
-68.0 degrees against an aim of 60, the gain lies between 25.90 and
+67.2 degrees against an aim of 60, the gain lies between 25.89 and
 25.96 dB, the saturation margin is at least 27.1 mV against 20 mV, and
-startup takes at most 69.5 us against 500 us.
+startup takes at most 69.4 us against 500 us.
 
-The following was not run at the crossings: the mismatch rows
-(saturation_mismatch, gain_spread, cmrr, offset), the benches function,
-cmrr, offset, power and noise, and the extracted difference amplifier,
-which is not drawn yet.
+The mismatch rows (saturation_mismatch, gain_spread, cmrr, offset) and the
+cmrr, offset, power and noise benches were not run at the crossings.

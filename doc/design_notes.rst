@@ -19,7 +19,7 @@ noise of one device.
 Device             10 Hz            1 kHz            100 kHz (floor)
 =================  ===============  ===============  ================
 20u/2u, ng=2       1145 nV/rtHz     122 nV/rtHz      44 nV/rtHz
-30u/3u, ng=3       768 nV/rtHz      88 nV/rtHz       43 nV/rtHz
+30u/3u, ng=4       768 nV/rtHz      88 nV/rtHz       43 nV/rtHz
 =================  ===============  ===============  ================
 
 At the planned 40 um2 the flicker part at 1 kHz is 114 nV/rtHz, well above
@@ -236,3 +236,48 @@ spread of 25.76 to 26.12 dB at 3 sigma over the three corners, and the
 offset bench's 30 samples at tt now give a DC gain of 19.69 to 20.05
 (sigma 0.107). The quad was left as it is, since its legs mismatch by about
 0.14 % each and the spread is now set by R1.
+
+10. Drawn difference amplifier
+==============================
+
+The difference amplifier is drawn by layout/sabinamp_diffamp.py and is
+simulated as its extracted layout (capacitance only) in every bench of the
+channel. The points below were met while it was drawn and brought into the
+channel.
+
+- The input pair had three fingers a side, which cannot share one centroid.
+  The pair is now drawn as two halves a side in ABBA order, so each device
+  has four fingers of 7.5 um (ng=4). The one-device noise run reads the same
+  at ng=4 (``make pair-noise``), and A3's open-loop gain moved from 72.84 to
+  72.87 dB at tt (ac bench).
+- The ac bench stopped with "no such device" once A3 was extracted, because
+  extraction renumbers the devices and flattens A3's nets (xa3.first
+  becomes xa3_first). The saturation margin of A3 now takes each vds from
+  A3's nets and each vdsat from A1's twin device, which carries the same
+  current. At fast it reads 27.395 mV, against 27.393 mV from A3's own
+  devices on the schematic (ac bench, full runs before and after).
+- The extraction adds 1086 fF, of which 752 fF sits on the floating nodes
+  that Magic makes for the bodies of the 34 rhigh units and 8 rppd segments.
+  Each such node couples about 0.05 fF to the resistor's ends. pmid and
+  nmid get about 20 fF each, as the wire loads that the schematic carried
+  before.
+- Extraction costs A3 1.3 degrees at fast, both in the channel (68.5 to
+  67.2 degrees, stability bench) and alone (69.3 to 68.0 degrees,
+  diffamp_loop bench), each against the schematic without wire loads
+  (``signoff sim ... --schematic``). With the former 20 fF wire loads on
+  pmid and nmid the schematic read 68.0 degrees in the channel.
+- The offset sigma reads 0.49 mV in the full run with A3 extracted,
+  against 0.71 mV before. The same 30 samples on the schematic read
+  0.50 mV with the pair at four fingers and 0.71 mV at three
+  (``signoff sim ... offset --samples 30 --schematic`` at tt). With 100
+  samples the two read 0.56 and 0.62 mV, so most of the drop comes from
+  another set of 30 draws and not from the design. The sigma of 30
+  samples is uncertain by about 13 %.
+- The tests of tests/kit_rules.py showed two cases that the kit's DRC deck
+  passes (the kit's ``run_drc.py`` on the shape cases, one thread). Two
+  0.5 um Metal1 lines 0.20 um apart pass, because the deck checks the space
+  beside a wide line but not between two wide lines. An N+ area of which
+  only a part lies within 20 um of a tie passes LU.b, because the deck
+  judges each area as a whole. The script checks both, and reads 14.6 um
+  at most and no wide-line violation on the drawn block (``make
+  kit-rules``).

@@ -8,8 +8,8 @@ sabinamp design review
 The plan was reviewed before design work began by working concrete cases
 through it at the worst corner. The findings, their fixes and the run that
 covers each are given in the following table. "Full run" means
-``signoff run signoff/sabinamp.toml`` on the schematic, and the figures
-quoted are its worst corner.
+``signoff run signoff/sabinamp.toml`` with the difference amplifier
+extracted, and the figures quoted are its worst corner.
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +28,9 @@ quoted are its worst corner.
        feedback leg (fb) as separate pins, joined in the channel. The
        stability deck wires the channel from its blocks with a probe at each
        op-amp output.
-     - Stability bench on the schematic, 57.7 degrees at fast. The run on the
-       extracted cell comes with the layout and is on the pending list.
+     - Stability bench with A3 extracted, 67.2 degrees at fast, and the
+       diffamp_loop bench on the extracted cell alone, 68.0 degrees at fast.
+       Before the fixes of section 3 the schematic read 57.7 degrees.
    * - R2
      - A bench NTC that follows the die temperature puts 37 to 39 mV on the
        inputs at slow and fast and rails the amplifiers.
@@ -44,9 +45,10 @@ quoted are its worst corner.
      - high
      - Self-cascoded (composite) mirror and a second stage whose vgs holds the
        first-stage output at 0.34 V or more.
-     - Own rows first_stage (0.344 V at fast) and saturation (2.9 mV at
-       fast), and the loaded open-loop gain rows. The buffers' 66 dB aim is
-       missed at fast (59.8 dB) and is on the pending list.
+     - Own rows first_stage (0.344 V at fast) and saturation (27.4 mV at
+       fast since section 3's case C1), and the loaded open-loop gain rows.
+       The buffers' 66 dB aim is missed at fast (61.9 dB) and is on the
+       pending list.
    * - R4
      - Breaking one buffer hides the common-mode loop, where both buffers are
        followers through R2.
@@ -54,14 +56,14 @@ quoted are its worst corner.
      - Both buffers are also broken together with one in-phase test source,
        and each buffer's figure is the worst of its breaks. No MIM across R2
        was needed.
-     - Stability bench, pm_buffer_n 65.8 degrees at fast.
+     - Stability bench, pm_buffer_p 70.1 degrees at slow.
    * - R5
      - At full scale the class-A buffers run short of current and the
        compensation zero moves into the right half-plane.
      - medium
-     - Quad legs of 1 MOhm, second stage at 1.6 uA and Rz of 125 kOhm.
+     - Quad legs of 1 MOhm, second stage at 1.6 uA and Rz of 187 kOhm.
      - Stability bench at balance and both full-scale ends. Rz of 31 kOhm
-       reads 32 degrees there (design notes, section 4).
+       read 32 degrees there (design notes, section 4).
    * - R6
      - A second-stage NMOS sized as three mirror units adds about 1.4 pF of
        gate capacitance and misplaces the zero.
@@ -75,7 +77,7 @@ quoted are its worst corner.
      - medium
      - Quad legs of 1 MOhm, and the open-loop gain is measured in place with
        the real loads.
-     - Ac bench rows aol_buffer and aol_diffamp. The gain row reads 25.86 dB
+     - Ac bench rows aol_buffer and aol_diffamp. The gain row reads 25.90 dB
        at fast. The model_gain row comes with the model.
    * - R8
      - The model row has no inputs and no bench that can run it.
@@ -87,14 +89,15 @@ quoted are its worst corner.
      - The drawn difference amplifier has no configuration of kind analog.
      - medium
      - A locked limits file of its name comes with the layout.
-     - Comes with the layout work, on the pending list.
+     - ``signoff run signoff/sabinamp_diffamp.toml``, which passes DRC,
+       LVS and pm_diffamp on the extracted cell.
    * - R10
      - The noise budget understated the input op-amps and had no source for
        flicker.
      - low
      - Flicker taken from a one-device run, and the pair enlarged to 30u/3u.
      - ``make pair-noise`` (88 nV/rtHz for one device at 1 kHz) and the noise
-       row, 194 nV/rtHz at tt. The 150 nV/rtHz stretch is missed.
+       row, 196 nV/rtHz at tt. The 150 nV/rtHz stretch is missed.
    * - R11
      - Beyond full scale the output folds back at the fast corner.
      - low
@@ -105,7 +108,8 @@ quoted are its worst corner.
      - The area line was below the minimum device sizes.
      - low
      - 1000 to 2600 um2 for each op-amp.
-     - Comes with the drawn A3's area figure, on the pending list.
+     - The drawn difference amplifier, A3 with its quad, takes 19269 um2
+       (lvs check of the drawn block's configuration).
 
 2. Cases from the second review
 ===============================
@@ -154,7 +158,8 @@ The landed channel was run again, with ``signoff run`` and with
 ``signoff sim`` at corners that the sign-off configuration does not name.
 Four cases needed work before the difference amplifier was drawn. The
 failing case, its fix and the covering row or run are given below. The
-figures of the fixes come from the full run on the schematic, and the
+figures of the fixes come from the full run on the schematic before the
+difference amplifier was drawn, unless A3 extracted is named, and the
 design notes give the attempts behind each.
 
 .. list-table::
@@ -179,15 +184,16 @@ design notes give the attempts behind each.
        fast passives, which left 2.7 degrees for the drawn cell's parasitics.
      - Rz raised from 125 kOhm to 187 kOhm (design notes, section 8).
      - Stability bench at every corner (68.0 degrees at worst on the
-       schematic) and the crossing runs.
+       schematic, 67.2 degrees with A3 extracted) and the crossing runs
+       (67.2 degrees at worst, A3 extracted).
    * - C3
      - The gain row had 0.26 dB left at fast, because the buffers' loaded
        open-loop gain was 59.8 dB there.
      - The gain network's units went to 46 kOhm, which lightens the
        buffers' load (61.9 dB at fast). The open-loop gain aim of 66 dB
        stays on the pending list with its attempts.
-     - Gain and function rows on the extracted block, and the crossing
-       runs.
+     - Gain and function rows with A3 extracted (25.90 and 25.89 dB at
+       fast), and the crossing runs (25.89 dB at worst).
    * - C4
      - The gain spread over mismatch reached 25.598 dB at 3 sigma below the
        mean at fast, set mostly by R1's two 16.8 um2 units.

@@ -1,6 +1,6 @@
 # sabinamp
 
-sabinamp is a microwatt three-op-amp instrumentation amplifier IP for IHP SG13G2. It reads an NTC thermistor bridge into a slow ADC with a differential gain of 20 (26 dB) and draws under 10 uW from 1.2 V. The output is ref + 20 (inp - inn), so a ±12 mV bridge around a 0.45 V reference spans 0.21 to 0.69 V into the ADC's 2 pF sampling capacitor.
+sabinamp is a microwatt three-op-amp instrumentation amplifier IP for IHP SG13G2. It reads an NTC thermistor bridge into a slow ADC with a differential gain of 20 (26 dB) and draws 9.65 uW from 1.2 V. The output is ref + 20 (inp - inn), so a ±12 mV bridge around a 0.45 V reference spans 0.21 to 0.69 V into the ADC's 2 pF sampling capacitor.
 
 ## 1 Block diagram
 
@@ -22,70 +22,88 @@ Two non-inverting buffers (A1, A2) share an R2-R1-R2 network of 19 + 2 + 19 rhig
  iref, pd ---> bias tree ---> 200 nA to each of A1, A2, A3
 ```
 
-Every op-amp is the same two-stage Miller cell: a PMOS input pair on an NMOS self-cascoded mirror, an NMOS common-source second stage with a PMOS current-source load, and an rppd nulling resistor in series with a 4 pF cap_cmim. The cells are listed below.
+Every op-amp is the same two-stage Miller cell: a PMOS input pair on an NMOS self-cascoded mirror, an NMOS common-source second stage with a PMOS current-source load, and an rppd nulling resistor of 187 kOhm in series with a 4 pF cap_cmim. The difference amplifier (A3 with its quad) is drawn and extracted, and the other blocks are simulated from their schematics. The cells are listed below.
 
-| Cell | File | Contents |
+| Cell | Files | Contents |
 |---|---|---|
 | sabinamp | spice/sabinamp.spice | the channel, with out joined to fb |
 | sabinamp_opamp | spice/sabinamp_opamp.spice | two-stage Miller op-amp (A1, A2, A3) |
 | sabinamp_bias | spice/sabinamp_bias.spice | mirror tree with power-down |
-| sabinamp_gainnet | spice/sabinamp_gainnet.spice | R2-R1-R2, 25 kOhm rhigh units |
+| sabinamp_gainnet | spice/sabinamp_gainnet.spice | R2-R1-R2, 46 kOhm rhigh units |
 | sabinamp_quad | spice/sabinamp_quad.spice | four 1 MOhm rhigh legs with dummies |
-| sabinamp_diffamp | spice/sabinamp_diffamp.spice | A3 and the quad, out and fb apart |
+| sabinamp_diffamp | spice/sabinamp_diffamp.spice, layout/sabinamp_diffamp.py | A3 and the quad, out and fb apart, drawn |
+
+The drawn difference amplifier is 157.5 um by 122.3 um (19269 um2). Its quad stands in one row of 32 units interleaved ABCD DCBA with a dummy at each end, A3's input pair is common-centroid with dummies, and the two sides of the composite mirror are interdigitated. `make layout` writes build/gds/sabinamp_diffamp.gds, and `make layout-picture` draws the picture below.
+
+![Layout of sabinamp_diffamp](doc/sabinamp_diffamp_layout.png)
 
 ## 2 Results
 
-The table below gives every row of the specification and the project's own design rows, from one `signoff run signoff/sabinamp.toml` on the schematic (every block as transistors, with estimated wire loads). Each figure is the worst of the typical, slow and fast corners unless a corner is named. Nothing has been drawn or extracted yet, and there is no model.
+The table below gives every row of the specification and the project's own rows from one `signoff run` of each configuration. The channel rows come from `signoff run signoff/sabinamp.toml`, in which the difference amplifier is its extracted layout (capacitance only) and A1, A2, the bias tree and the gain network are schematics with estimated wire loads. This view is called "A3 extracted" below. The block row comes from `signoff run signoff/sabinamp_diffamp.toml` on the extracted cell alone, which also passes DRC on the kit's deck and LVS. Each figure is the worst of the typical, slow and fast corners unless a corner is named. There is no model yet.
 
 | Row | Limit | Result | Worst at | Bench | View |
 |---|---|---|---|---|---|
-| Gain at 10 Hz | 25.6 to 26.4 dB | 25.86 dB (25.86 to 25.97) | fast | ac | schematic |
-| Bandwidth into 2 pF | at least 5 kHz | 15.2 kHz | fast | ac | schematic |
-| Phase margin, inp buffer | at least 55 deg | 67.4 deg | fast | stability | schematic |
-| Phase margin, inn buffer | at least 55 deg | 65.8 deg | fast | stability | schematic |
-| Phase margin, difference amplifier | at least 55 deg | 57.7 deg | fast | stability | schematic |
-| CMRR at 100 Hz, 30 samples a corner | at least 65 dB | 72.3 dB | fast, sample 12 | cmrr | schematic |
-| Offset sigma, 30 samples | at most 1.5 mV | 0.72 mV | tt | offset | schematic |
-| Power | at most 12 uW | 9.65 uW | tt | power | schematic |
-| Noise at 1 kHz | at most 300 nV/rtHz | 194 nV/rtHz | tt | noise | schematic |
-| Full-scale sweep gain, typical | 25.6 to 26.4 dB | 25.94 dB | tt | function | schematic |
-| Full-scale sweep gain | 25.6 to 26.4 dB | 25.85 dB | fast | function | schematic |
-| Start-up after pd release | at most 500 us | 65.6 us | fast | startup | schematic |
+| Gain at 10 Hz | 25.6 to 26.4 dB | 25.90 dB (25.90 to 25.98) | fast | ac | A3 extracted |
+| Bandwidth into 2 pF | at least 5 kHz | 16.3 kHz | fast | ac | A3 extracted |
+| Phase margin, inp buffer | at least 55 deg | 70.1 deg | slow | stability | A3 extracted |
+| Phase margin, inn buffer | at least 55 deg | 70.6 deg | slow | stability | A3 extracted |
+| Phase margin, difference amplifier | at least 55 deg | 67.2 deg | fast | stability | A3 extracted |
+| Phase margin, difference amplifier alone | at least 55 deg | 68.0 deg | fast | diffamp_loop | extracted |
+| CMRR at 100 Hz, 30 samples a corner | at least 65 dB | 73.8 dB | fast, sample 9 | cmrr | A3 extracted |
+| Offset sigma, 30 samples | at most 1.5 mV | 0.49 mV | tt | offset | A3 extracted |
+| Power | at most 12 uW | 9.65 uW | tt | power | A3 extracted |
+| Noise at 1 kHz | at most 300 nV/rtHz | 196 nV/rtHz | tt | noise | A3 extracted |
+| Full-scale sweep gain, typical | 25.6 to 26.4 dB | 25.96 dB | tt | function | A3 extracted |
+| Full-scale sweep gain | 25.6 to 26.4 dB | 25.89 dB | fast | function | A3 extracted |
+| Start-up after pd release | at most 500 us | 61.0 us | fast | startup | A3 extracted |
 | Model gain against transistors | at most 0.2 dB | not built | | | model |
-| Noise, stretch | at most 150 nV/rtHz | 194 nV/rtHz, missed | tt | noise | schematic |
-| CMRR, stretch | at least 80 dB | 72.3 dB, missed | fast | cmrr | schematic |
+| Noise, stretch | at most 150 nV/rtHz | 196 nV/rtHz, missed | tt | noise | A3 extracted |
+| CMRR, stretch | at least 80 dB | 73.8 dB, missed | fast | cmrr | A3 extracted |
 
-The own rows guard the design aims and the cases in which a broken channel would meet the rows above.
+The own rows guard the design aims and the cases in which a broken channel would meet the rows above. They come from the same run of the channel.
 
 | Own row | Limit | Result | Worst at | Bench |
 |---|---|---|---|---|
-| Signed gain at each full-scale end | 19.06 to 20.89 | 19.54 and 19.68 | fast | function |
-| Settled output at each end after release | 19.06 to 20.89 | 19.54 and 19.68 | fast | startup |
-| Current with pd high | at most 50 nA | 19.0 nA | fast | startup |
-| Saturation margin | at least 0 mV | 2.9 mV | fast | ac |
+| Signed gain at each full-scale end | 19.06 to 20.89 | 19.63 and 19.80 | fast | function |
+| Settled output at each end after release | 19.06 to 20.89 | 19.63 and 19.80 | fast | startup |
+| Current with pd high | at most 50 nA | 18.7 nA | fast | startup |
+| Saturation margin | at least 20 mV | 27.4 mV | fast | ac |
+| Saturation margin, 30 samples | at least 0 mV | 23.2 mV | fast, sample 24 | ac |
+| Gain at 3 sigma, 30 samples a corner | 25.6 to 26.4 dB | 25.77 to 26.11 dB | fast | ac |
 | First-stage output | at least 0.2 V | 0.344 V | fast | ac |
-| Loaded open-loop gain, buffers | at least 66 dB | 59.8 dB, missed | fast | ac |
-| Loaded open-loop gain, difference amplifier | at least 66 dB | 69.5 dB | fast | ac |
-| Lowest unity-gain frequency | at least 200 kHz | 271 kHz | fast | ac |
-| Thermal noise of R1, input-referred | at least 20 nV/rtHz | 27.3 nV/rtHz | tt | noise |
-| Noise of A1's Rz, input-referred | above 0.001 nV/rtHz | 0.10 nV/rtHz | tt | noise |
+| Loaded open-loop gain, buffers | at least 66 dB | 61.9 dB, missed | fast | ac |
+| Loaded open-loop gain, difference amplifier | at least 66 dB | 68.7 dB | fast | ac |
+| Lowest unity-gain frequency | at least 200 kHz | 304 kHz | fast | ac |
+| Thermal noise of R1, input-referred | at least 20 nV/rtHz | 38.1 nV/rtHz | tt | noise |
+| Noise of A1's Rz, input-referred | above 0.001 nV/rtHz | 0.13 nV/rtHz | tt | noise |
 
-Every figure not met, and every part not built yet, is listed in `signoff/pending`, which the test command prints. The design choices and the failures met on the way are in doc/design_notes.rst, and the review of the plan in doc/design_review.rst.
+The drawn block's own figures are listed below. Area and wiring capacitance come from the lvs and pex checks of `signoff run signoff/sabinamp_diffamp.toml`, and the kit rules from `make kit-rules` (tests/kit_rules.py on the built GDS).
+
+| Figure | Result |
+|---|---|
+| Area | 19269 um2 |
+| Extracted capacitance | 1086 fF, of which 752 fF sits on the floating resistor-body nodes |
+| DRC errors on the kit's deck | 0 |
+| LVS | 50 devices and 8 ports matched |
+| Largest N+ distance to a substrate tie (LU.b, at most 20 um) | 14.6 um |
+| Wide-line spacing violations (Metal1 to Metal5, TopMetal2) | 0 |
+
+Every figure not met, and every part not built yet, is listed in `signoff/pending`, which the test command prints. The design choices and the failures met on the way are in doc/design_notes.rst, the reviews in doc/design_review.rst, and the runs at the crossings of the supply, temperature and passive corners in doc/crossings.rst.
 
 ## 3 Use
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pytest, and the sign-off command `signoff`. Only the last line of `signoff run`, SIGNOFF PASS, signs the design off. SIGNOFF OPEN means that everything that failed is on the pending list, and is not a sign-off.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pytest, a Python with KLayout's klayout module at `$PYTHON_EXE` (for the layout script and tests/kit_rules.py), and the sign-off command `signoff`, which runs KLayout, Magic and netgen for the drawn block. Only the last line of `signoff run`, SIGNOFF PASS, signs the design off. SIGNOFF OPEN means that everything that failed is on the pending list, and is not a sign-off.
 
-The whole channel at typical, every bench once, with its figures printed:
+The whole channel at typical, every bench once with the drawn difference amplifier built and extracted, with its figures printed:
 
 ```
 make sim
 ```
 
-The project's tests and the whole sign-off run on each configuration, followed by the pending list:
+The project's tests, the kit-rule figures of the drawn block and the whole sign-off run on each configuration, followed by the pending list:
 
 ```
 make test
 ```
 
-`make pair-noise` repeats the one-device noise run of the input pair. `make crossings` runs the channel's ac, stability and startup benches and the difference amplifier's loop bench at the crossings of the supply, temperature and passive corners, outside CI, and the sabinamp crossing runs give their latest figures. `.ci/run` installs what the tests need and calls `make test`.
+`make pair-noise` repeats the one-device noise run of the input pair. `make crossings` runs the channel's ac, stability, startup and function benches and the difference amplifier's loop bench at the crossings of the supply, temperature and passive corners, outside CI, and doc/crossings.rst gives their figures. `.ci/run` installs what the tests need and calls `make test`.
