@@ -69,7 +69,7 @@ The own rows guard the design aims and the cases in which a broken channel would
 | Current with pd high | at most 50 nA | 18.7 nA | fast | startup |
 | Saturation margin | at least 20 mV | 27.4 mV | fast | ac |
 | Saturation margin, 30 samples | at least 0 mV | 23.2 mV | fast, sample 24 | ac |
-| Gain at 3 sigma, 30 samples a corner | 25.6 to 26.4 dB | 25.77 to 26.11 dB | fast | ac |
+| Gain at 3 sigma, 30 samples a corner | 25.6 to 26.4 dB | 25.765 to 26.113 dB | fast | ac |
 | First-stage output | at least 0.2 V | 0.344 V | fast | ac |
 | Loaded open-loop gain, buffers | at least 66 dB | 61.9 dB, missed | fast | ac |
 | Loaded open-loop gain, difference amplifier | at least 66 dB | 68.7 dB | fast | ac |
