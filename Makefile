@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac stability cmrr offset power noise function startup
 
-.PHONY: sim pair-noise crossings layout layout-picture test unit signoff
+.PHONY: sim pair-noise crossings layout layout-picture test unit kit-rules signoff
 
 # ----------------------------------------------------------------------------
 # Whole channel at typical
@@ -76,8 +76,6 @@ layout:
 layout-picture: layout
 	$(KLAYOUT_RUN) layout/picture.py build/gds/sabinamp_diffamp.gds doc/sabinamp_diffamp_layout.png 800 620
 
-signoff: layout
-
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
@@ -87,7 +85,7 @@ test: unit kit-rules signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config; \
@@ -99,8 +97,6 @@ signoff:
 # ----------------------------------------------------------------------------
 # Latch-up and wide-line spacing on the drawn difference amplifier
 # ----------------------------------------------------------------------------
-
-.PHONY: kit-rules
 
 kit-rules: layout
 	$(PYTHON_EXE) tests/kit_rules.py build/gds/sabinamp_diffamp.gds sabinamp_diffamp
