@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac stability cmrr offset power noise function startup
 
-.PHONY: sim pair-noise crossings layout layout-picture test unit kit-rules signoff
+.PHONY: sim pair-noise crossings layout layout-picture test unit model-check kit-rules signoff
 
 # ----------------------------------------------------------------------------
 # Whole channel at typical
@@ -80,10 +80,23 @@ layout-picture: layout
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: unit kit-rules signoff
+test: unit model-check kit-rules signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# Real-number model at its own defaults
+MODEL_BENCHES := gain recovery sweep
+
+model-check:
+	mkdir -p build/model
+	for bench in $(MODEL_BENCHES); do \
+	  iverilog -g2012 -o build/model/$$bench.vvp model/sabinamp.sv model/sabinamp_$${bench}_tb.sv; \
+	  vvp -n build/model/$$bench.vvp | tee build/model/$$bench.log; \
+	done
+	awk '/^model_recovery_us = /{n++} END{exit n != 1}' build/model/recovery.log
+	awk '/^model_gain_db = /{n++; bad = $$3 < 25.6 || $$3 > 26.4} END{exit n != 1 || bad}' build/model/gain.log
+	awk '/^sweep_errors = /{n++; bad = $$3 != 0} END{exit n != 1 || bad}' build/model/sweep.log
 
 signoff: layout
 	for config in $(CONFIGS); do \

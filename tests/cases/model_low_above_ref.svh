@@ -1,0 +1,1 @@
+`define SABINAMP_PARAMS #(.out_low_v(0.5))

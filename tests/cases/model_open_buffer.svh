@@ -1,0 +1,1 @@
+`define SABINAMP_PARAMS #(.aol_a1(0.0))

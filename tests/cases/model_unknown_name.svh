@@ -1,0 +1,1 @@
+`define SABINAMP_PARAMS #(.aol_a1(2400.0), .aol_a9(2400.0))
