@@ -14,7 +14,11 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 MODEL = ROOT / "model" / "sabinamp.sv"
 
-IDEAL = {"aol_a1": 1e9, "aol_a2": 1e9, "aol_a3": 1e9, "noise_v_rthz": 0.0}
+# The recovery cases are worked out for these, whatever the model's defaults.
+IDEAL = {"aol_a1": 1e9, "aol_a2": 1e9, "aol_a3": 1e9, "noise_v_rthz": 0.0, "bw_hz": 20e3,
+         "slew_rise_v_us": 0.2, "slew_fall_v_us": 0.2, "recover_hold_us": 0.0,
+         "out_low_v": 0.03, "out_headroom_v": 0.06}
+QUAD = {"pmid_pin": 0.5, "pmid_ref": 0.5, "nmid_nin": 0.5, "nmid_fb": 0.5}
 
 
 def write_params(folder, params):
@@ -79,8 +83,9 @@ def test_gain_follows_the_gain_network(tmp_path):
     assert figures["model_gain"] == pytest.approx(1 + 2 * 19 / 3, abs=0.01), output
 
 
-def test_gain_of_the_defaults(tmp_path):
-    figures, output, code = simulate(tmp_path, "gain")
+def test_gain_of_finite_amplifiers(tmp_path):
+    params = write_params(tmp_path, {"aol_a1": 2400.0, "aol_a2": 2400.0, "aol_a3": 3000.0, **QUAD})
+    figures, output, code = simulate(tmp_path, "gain", params)
     # finite gains of the three amplifiers, solved by hand
     m11, m12 = 1 / 2400 + 0.525, 0.475
     buffers = (m11 + m12) / (m11 * m11 - m12 * m12)
