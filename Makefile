@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac stability cmrr offset power noise function startup
 
-.PHONY: sim pair-noise crossings layout layout-picture test unit kit-rules signoff
+.PHONY: sim pair-noise crossings plots layout layout-picture test unit kit-rules signoff
 
 # ----------------------------------------------------------------------------
 # Whole channel at typical
@@ -60,6 +60,43 @@ crossings: layout
 	  done; \
 	done; \
 	exit $$failed
+
+# ----------------------------------------------------------------------------
+# Typical curves for the datasheet, outside CI
+# ----------------------------------------------------------------------------
+# Every run gets its own folder under build/plots (BENCH.CORNER), and the
+# corners run one after another. taskset and -j 3 hold the mismatch runs to
+# three cores, because signoff otherwise spreads the samples over all of them.
+# The model's sweep comes from the model bench, so PLOTS="gain noise mismatch"
+# draws the transistor plots alone while that bench is not in the
+# configuration.
+
+PLOTS         ?= gain noise sweep mismatch
+PLOT_RUNS     := build/plots
+PLOT_VENV     := build/plot-venv
+PLOT_CORES    ?= 0-2
+PLOT_CORNERS  := tt slow fast
+MODEL_SWEEP   := build/signoff/sabinamp.sim.model/spec/model/tt/sweep.csv
+
+plots: layout
+	test -x $(PLOT_VENV)/bin/python || $(PYTHON) -m venv --system-site-packages $(PLOT_VENV)
+	$(PLOT_VENV)/bin/python -c "import matplotlib" 2>/dev/null || $(PLOT_VENV)/bin/python -m pip install -q matplotlib
+	@timed() { start=$$(date +%s); echo "---- $$* ----"; "$$@"; echo "took $$(( $$(date +%s) - start )) s"; }; \
+	if [[ " $(PLOTS) " == *" sweep "* ]]; then \
+	  timed signoff sim signoff/sabinamp.toml model --corner tt; \
+	fi; \
+	for corner in $(PLOT_CORNERS); do \
+	  timed signoff sim plots/sabinamp.toml ac_curve --corner $$corner --out $(PLOT_RUNS)/ac_curve.$$corner; \
+	done; \
+	timed signoff sim plots/sabinamp.toml noise_curve --corner tt --out $(PLOT_RUNS)/noise_curve.tt; \
+	timed signoff sim plots/sabinamp.toml sweep_curve --corner tt --out $(PLOT_RUNS)/sweep_curve.tt; \
+	timed taskset -c $(PLOT_CORES) signoff sim signoff/sabinamp.toml offset --corner tt --samples 30 -j 3 \
+	  --out $(PLOT_RUNS)/offset.tt; \
+	for corner in $(PLOT_CORNERS); do \
+	  timed taskset -c $(PLOT_CORES) signoff sim signoff/sabinamp.toml cmrr --corner $$corner --samples 30 -j 3 \
+	    --out $(PLOT_RUNS)/cmrr.$$corner; \
+	done; \
+	timed $(PLOT_VENV)/bin/python plots/draw.py --runs $(PLOT_RUNS) --model $(MODEL_SWEEP) --out doc $(PLOTS)
 
 # ----------------------------------------------------------------------------
 # Layout of the difference amplifier
