@@ -165,7 +165,8 @@ module sabinamp_sweep_tb;
       advance();
       check_gain(gain_low_c, low_measured);
       check_gain(gain_high_c, high_measured);
-      if (csv != 0 && row % every == 0)
+      // the curve leaves out the wake after the power-down
+      if (csv != 0 && row % every == 0 && $realtime >= (released_us + dut.wake_us) * 1.0e3)
         $fdisplay(csv, "%0.3f,%0.6f,%0.6f", temp_c, differential_v, out);
       row = row + 1;
     end
