@@ -108,3 +108,70 @@ def test_diffamp_loop_fails_when_the_sweep_ends_below_unity(tmp_path):
                           cell="sabinamp_diffamp")
     assert "pm_deg" not in figures
     assert "error" in output.lower()
+
+
+# overdrive: clipped ends, fold-back and recovery
+
+CLIPPING = "xdut vdd 0 inp inn ref out iref pd sabinamp"
+
+
+def test_overdrive_reads_the_clipped_ends(tmp_path):
+    figures, output = run("overdrive", "standin_clipping.spice", tmp_path)
+    assert figures["out_low_v"] == pytest.approx(0.15, abs=1e-4), output
+    assert figures["out_high_v"] == pytest.approx(0.80, abs=1e-4), output
+    assert figures["foldback_mv"] == pytest.approx(0.0, abs=1e-6), output
+    assert figures["bridge_cold_mv"] == pytest.approx(1e3 * bridge_input(-20), abs=0.01), output
+    assert figures["bridge_hot_mv"] == pytest.approx(1e3 * bridge_input(85), abs=0.01), output
+
+
+def test_overdrive_catches_a_fold_back(tmp_path):
+    figures, output = run("overdrive", "standin_foldback.spice", tmp_path)
+    # 30 mV in one step, against rises of about 10 mV a step near 25 C
+    assert figures["foldback_mv"] == pytest.approx(30.0, abs=0.1), output
+    assert figures["out_high_v"] == pytest.approx(0.69, abs=1e-4), output
+
+
+# worse step from 85 C, then from -20 C
+
+@pytest.mark.parametrize("low, high", [(0.15, 0.80), (0.10, 0.75)])
+def test_overdrive_keeps_the_slower_recovery(tmp_path, low, high):
+    tau = 20e-6
+    edits = [(CLIPPING, f"{CLIPPING} lo={low} hi={high} tau={tau}")]
+    figures, output = run("overdrive", "standin_clipping.spice", tmp_path, edits)
+    # first-order settling from the clipped level to 0.45 V, after a 1 us edge
+    step = max(0.45 - low, high - 0.45)
+    settle_us = 1e6 * tau * math.log(step / 1e-3)
+    assert settle_us < figures["recovery_us"] < settle_us + 1.5, output
+
+
+# missing or garbled input
+
+def test_overdrive_fails_on_a_garbled_channel(tmp_path):
+    figures, output = run("overdrive", "standin_garbled.spice", tmp_path)
+    assert not {"out_low_v", "out_high_v", "foldback_mv", "recovery_us"} & figures.keys()
+    assert "error" in output.lower()
+
+
+def test_overdrive_fails_when_the_sweep_is_cut_short(tmp_path):
+    edits = [("dc vtntc -20 85 0.5", "dc vtntc -20 60 0.5")]
+    figures, output = run("overdrive", "standin_clipping.spice", tmp_path, edits)
+    assert not {"out_low_v", "out_high_v", "foldback_mv", "bridge_hot_mv"} & figures.keys()
+    assert "error" in output.lower()
+
+
+def test_overdrive_fails_when_a_transient_is_cut_short(tmp_path):
+    edits = [("tran 0.5u 800u 0 0.5u", "tran 0.5u 400u 0 0.5u")]
+    figures, output = run("overdrive", "standin_clipping.spice", tmp_path, edits)
+    assert "recovery_us" not in figures
+    assert "error" in output.lower()
+
+
+# only the run from 85 C, or only the one from -20 C, still settling at 800 us
+
+@pytest.mark.parametrize("low, high", [(0.44, 0.80), (0.10, 0.46)])
+def test_overdrive_fails_when_out_has_not_settled(tmp_path, low, high):
+    # 100 us from 0.35 V takes 590 us to reach 1 mV, past the end of the run
+    edits = [(CLIPPING, f"{CLIPPING} lo={low} hi={high} tau=100u")]
+    figures, output = run("overdrive", "standin_clipping.spice", tmp_path, edits)
+    assert "recovery_us" not in figures
+    assert "error" in output.lower()
