@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac stability cmrr offset power noise function startup
 
-.PHONY: sim pair-noise crossings layout layout-picture test unit kit-rules signoff
+.PHONY: sim pair-noise crossings records layout layout-picture test unit kit-rules signoff
 
 # ----------------------------------------------------------------------------
 # Whole channel at typical
@@ -57,6 +57,34 @@ crossings: layout
 	    if ! grep -q '^row ' $$log || grep '^row ' $$log | grep -qvE '^row [^,]+, (met|missed)[ :]'; then \
 	      echo "crossings: $$bench at $$corner gave no figures"; failed=1; \
 	    fi; \
+	  done; \
+	done; \
+	exit $$failed
+
+# ----------------------------------------------------------------------------
+# Recorded runs outside normal operation, outside CI
+# ----------------------------------------------------------------------------
+# One run of each bench at each corner, without mismatch. The records have
+# no rows, so a run fails the target when signoff stops on an error or the
+# bench prints no figures. The ngspice log of each run is kept beside it.
+
+RECORDS        := adc_reconnect pd_toggle supply_ramp iref_open
+RECORD_CORNERS := tt slow fast
+
+records: layout
+	mkdir -p build/records
+	@failed=0; \
+	for corner in $(RECORD_CORNERS); do \
+	  for bench in $(RECORDS); do \
+	    log=build/records/$$bench.$$corner.log; \
+	    echo "---- signoff sim records/sabinamp.toml $$bench --corner $$corner --samples 0 ----"; \
+	    if ! signoff sim records/sabinamp.toml $$bench --corner $$corner --samples 0 2>&1 | tee $$log; then \
+	      echo "records: $$bench at $$corner failed"; failed=1; \
+	    elif ! grep -qE "^$$bench $$corner: [a-z_0-9]+=" $$log; then \
+	      echo "records: $$bench at $$corner gave no figures"; failed=1; \
+	    fi; \
+	    folder=$$(sed -n 's/.*runs in \(\S*\)$$/\1/p' $$log); \
+	    cp $$folder/$$bench/$$corner/run.log build/records/$$bench.$$corner.ngspice.log || failed=1; \
 	  done; \
 	done; \
 	exit $$failed

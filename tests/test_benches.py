@@ -175,3 +175,88 @@ def test_overdrive_fails_when_out_has_not_settled(tmp_path, low, high):
     figures, output = run("overdrive", "standin_clipping.spice", tmp_path, edits)
     assert "recovery_us" not in figures
     assert "error" in output.lower()
+
+
+# recorded runs outside normal operation
+
+def test_adc_reconnect_acquisition_of_a_resistive_output(tmp_path):
+    # 1 MOhm into the fixture's 2 pF and the sampling 2 pF: half the step is
+    # shared at once, the rest settles with 4 us
+    figures, output = run("records/adc_reconnect", "standin_gain.spice", tmp_path)
+    low = 0.45 + 20 * bridge_input(12.5)
+    worst_us = 4 * math.log(0.5 * (1.2 - low) / 1e-3)
+    assert figures["acquisition_us"] == pytest.approx(worst_us, rel=0.02), output
+
+
+# worst run second of six, or last
+
+@pytest.mark.parametrize("order", ["12.5 25 38.5", "38.5 25 12.5"])
+def test_adc_reconnect_keeps_the_slowest_run(tmp_path, order):
+    edits = [("foreach temp_ntc 12.5 25 38.5", f"foreach temp_ntc {order}")]
+    figures, output = run("records/adc_reconnect", "standin_gain.spice", tmp_path, edits)
+    low = 0.45 + 20 * bridge_input(12.5)
+    worst_us = 4 * math.log(0.5 * (1.2 - low) / 1e-3)
+    assert figures["acquisition_us"] == pytest.approx(worst_us, rel=0.02), output
+
+
+def test_pd_toggle_level_and_rails(tmp_path):
+    figures, output = run("records/pd_toggle", "standin_gain.spice", tmp_path)
+    assert figures["out_pd_v"] == pytest.approx(0.45, abs=1e-3), output
+    assert figures["out_min_v"] == pytest.approx(0.45 + 20 * bridge_input(12.5), abs=1e-3), output
+    assert figures["out_within_rails"] == 1, output
+
+
+def test_pd_toggle_wake_of_a_first_order_channel(tmp_path):
+    figures, output = run("records/pd_toggle", "standin_clipping.spice", tmp_path)
+    # released at 1100.5 us of the 12.5 to 38.5 C sweep over 3 ms, from ref
+    released = 12.5 + 26 * 1100.5 / 3000
+    wake_us = 20 * math.log(20 * abs(bridge_input(released)) / 1e-3)
+    assert figures["wake_us"] == pytest.approx(wake_us, abs=2), output
+
+
+def test_pd_toggle_sees_out_below_the_rail(tmp_path):
+    # the sweep starts at -20 C, where out clips at -50 mV
+    edits = [(CLIPPING, f"{CLIPPING} lo=-0.05"), ("pwl(0 12.5 3m 38.5)", "pwl(0 -20 3m 38.5)")]
+    figures, output = run("records/pd_toggle", "standin_clipping.spice", tmp_path, edits)
+    assert figures["out_min_v"] == pytest.approx(-0.05, abs=1e-3), output
+    assert figures["out_within_rails"] == 0, output
+
+
+# slower run at 38.5 C, second or first
+
+@pytest.mark.parametrize("order", ["25 38.5", "38.5 25"])
+def test_supply_ramp_settling_of_a_first_order_channel(tmp_path, order):
+    edits = [("foreach temp_ntc 25 38.5", f"foreach temp_ntc {order}")]
+    figures, output = run("records/supply_ramp", "standin_clipping.spice", tmp_path, edits)
+    # from 0 V at the start of the run, counted from the end of the 10 us ramp
+    high = 0.45 + 20 * bridge_input(38.5)
+    assert figures["settle_us"] == pytest.approx(20 * math.log(high / 1e-3) - 10, abs=0.5), output
+    assert figures["final_gain"] == pytest.approx(20.0, abs=0.01), output
+
+
+def test_iref_open_supply_current(tmp_path):
+    figures, output = run("records/iref_open", "standin_load.spice", tmp_path)
+    # 6.0 uA of load, and nothing from the bench mirror
+    assert figures["supply_balance_ua"] == pytest.approx(6.0, abs=0.01), output
+    assert figures["supply_end_ua"] == pytest.approx(6.0, abs=0.01), output
+    assert figures["out_end_v"] == pytest.approx(0.45, abs=1e-3), output
+    assert figures["iref_pin_v"] == pytest.approx(0.0, abs=1e-6), output
+
+
+@pytest.mark.parametrize("bench, figure", [
+    ("records/adc_reconnect", "acquisition_us"),
+    ("records/pd_toggle", "wake_us"),
+    ("records/supply_ramp", "settle_us"),
+    ("records/iref_open", "supply_end_ua"),
+])
+def test_records_fail_on_a_garbled_channel(tmp_path, bench, figure):
+    figures, output = run(bench, "standin_garbled.spice", tmp_path)
+    assert figure not in figures
+    assert "error" in output.lower()
+
+
+def test_supply_ramp_fails_when_out_has_not_settled(tmp_path):
+    edits = [(CLIPPING, f"{CLIPPING} tau=100u")]
+    figures, output = run("records/supply_ramp", "standin_clipping.spice", tmp_path, edits)
+    assert "settle_us" not in figures
+    assert "error" in output.lower()
