@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac stability cmrr offset power noise function startup
 
-.PHONY: sim pair-noise crossings plots layout layout-picture test unit model-check kit-rules signoff
+.PHONY: sim pair-noise crossings records plots layout layout-picture test unit model-check kit-rules signoff
 
 # ----------------------------------------------------------------------------
 # Whole channel at typical
@@ -67,9 +67,8 @@ crossings: layout
 # Every run gets its own folder under build/plots (BENCH.CORNER), and the
 # corners run one after another. taskset and -j 3 hold the mismatch runs to
 # three cores, because signoff otherwise spreads the samples over all of them.
-# The model's sweep comes from the model bench, so PLOTS="gain noise mismatch"
-# draws the transistor plots alone while that bench is not in the
-# configuration.
+# The model's sweep comes from the model bench, and PLOTS="gain noise mismatch"
+# draws the transistor plots alone.
 
 PLOTS         ?= gain noise sweep mismatch
 PLOT_RUNS     := build/plots
@@ -97,6 +96,34 @@ plots: layout
 	    --out $(PLOT_RUNS)/cmrr.$$corner; \
 	done; \
 	timed $(PLOT_VENV)/bin/python plots/draw.py --runs $(PLOT_RUNS) --model $(MODEL_SWEEP) --out doc $(PLOTS)
+
+# ----------------------------------------------------------------------------
+# Recorded runs outside normal operation, outside CI
+# ----------------------------------------------------------------------------
+# One run of each bench at each corner, without mismatch. The records have
+# no rows, so a run fails the target when signoff stops on an error or the
+# bench prints no figures. The ngspice log of each run is kept beside it.
+
+RECORDS        := adc_reconnect pd_toggle supply_ramp iref_open
+RECORD_CORNERS := tt slow fast
+
+records: layout
+	mkdir -p build/records
+	@failed=0; \
+	for corner in $(RECORD_CORNERS); do \
+	  for bench in $(RECORDS); do \
+	    log=build/records/$$bench.$$corner.log; \
+	    echo "---- signoff sim records/sabinamp.toml $$bench --corner $$corner --samples 0 ----"; \
+	    if ! signoff sim records/sabinamp.toml $$bench --corner $$corner --samples 0 2>&1 | tee $$log; then \
+	      echo "records: $$bench at $$corner failed"; failed=1; \
+	    elif ! grep -qE "^$$bench $$corner: [a-z_0-9]+=" $$log; then \
+	      echo "records: $$bench at $$corner gave no figures"; failed=1; \
+	    fi; \
+	    folder=$$(sed -n 's/.*runs in \(\S*\)$$/\1/p' $$log); \
+	    cp $$folder/$$bench/$$corner/run.log build/records/$$bench.$$corner.ngspice.log || failed=1; \
+	  done; \
+	done; \
+	exit $$failed
 
 # ----------------------------------------------------------------------------
 # Layout of the difference amplifier

@@ -108,3 +108,155 @@ def test_diffamp_loop_fails_when_the_sweep_ends_below_unity(tmp_path):
                           cell="sabinamp_diffamp")
     assert "pm_deg" not in figures
     assert "error" in output.lower()
+
+
+# overdrive: clipped ends, fold-back and recovery
+
+CLIPPING = "xdut vdd 0 inp inn ref out iref pd sabinamp"
+
+
+def test_overdrive_reads_the_clipped_ends(tmp_path):
+    figures, output = run("overdrive", "standin_clipping.spice", tmp_path)
+    assert figures["out_low_v"] == pytest.approx(0.15, abs=1e-4), output
+    assert figures["out_high_v"] == pytest.approx(0.80, abs=1e-4), output
+    assert figures["foldback_mv"] == pytest.approx(0.0, abs=1e-6), output
+    assert figures["bridge_cold_mv"] == pytest.approx(1e3 * bridge_input(-20), abs=0.01), output
+    assert figures["bridge_hot_mv"] == pytest.approx(1e3 * bridge_input(85), abs=0.01), output
+
+
+def test_overdrive_catches_a_fold_back(tmp_path):
+    figures, output = run("overdrive", "standin_foldback.spice", tmp_path)
+    # 30 mV in one step, against rises of about 10 mV a step near 25 C
+    assert figures["foldback_mv"] == pytest.approx(30.0, abs=0.1), output
+    assert figures["out_high_v"] == pytest.approx(0.69, abs=1e-4), output
+
+
+# worse step from 85 C, then from -20 C
+
+@pytest.mark.parametrize("low, high", [(0.15, 0.80), (0.10, 0.75)])
+def test_overdrive_keeps_the_slower_recovery(tmp_path, low, high):
+    tau = 20e-6
+    edits = [(CLIPPING, f"{CLIPPING} lo={low} hi={high} tau={tau}")]
+    figures, output = run("overdrive", "standin_clipping.spice", tmp_path, edits)
+    # first-order settling from the clipped level to 0.45 V, after a 1 us edge
+    step = max(0.45 - low, high - 0.45)
+    settle_us = 1e6 * tau * math.log(step / 1e-3)
+    assert settle_us < figures["recovery_us"] < settle_us + 1.5, output
+
+
+# missing or garbled input
+
+def test_overdrive_fails_on_a_garbled_channel(tmp_path):
+    figures, output = run("overdrive", "standin_garbled.spice", tmp_path)
+    assert not {"out_low_v", "out_high_v", "foldback_mv", "recovery_us"} & figures.keys()
+    assert "error" in output.lower()
+
+
+def test_overdrive_fails_when_the_sweep_is_cut_short(tmp_path):
+    edits = [("dc vtntc -20 85 0.5", "dc vtntc -20 60 0.5")]
+    figures, output = run("overdrive", "standin_clipping.spice", tmp_path, edits)
+    assert not {"out_low_v", "out_high_v", "foldback_mv", "bridge_hot_mv"} & figures.keys()
+    assert "error" in output.lower()
+
+
+def test_overdrive_fails_when_a_transient_is_cut_short(tmp_path):
+    edits = [("tran 0.5u 800u 0 0.5u", "tran 0.5u 400u 0 0.5u")]
+    figures, output = run("overdrive", "standin_clipping.spice", tmp_path, edits)
+    assert "recovery_us" not in figures
+    assert "error" in output.lower()
+
+
+# only the run from 85 C, or only the one from -20 C, still settling at 800 us
+
+@pytest.mark.parametrize("low, high", [(0.44, 0.80), (0.10, 0.46)])
+def test_overdrive_fails_when_out_has_not_settled(tmp_path, low, high):
+    # 100 us from 0.35 V takes 590 us to reach 1 mV, past the end of the run
+    edits = [(CLIPPING, f"{CLIPPING} lo={low} hi={high} tau=100u")]
+    figures, output = run("overdrive", "standin_clipping.spice", tmp_path, edits)
+    assert "recovery_us" not in figures
+    assert "error" in output.lower()
+
+
+# recorded runs outside normal operation
+
+def test_adc_reconnect_acquisition_of_a_resistive_output(tmp_path):
+    # 1 MOhm into the fixture's 2 pF and the sampling 2 pF: half the step is
+    # shared at once, the rest settles with 4 us
+    figures, output = run("records/adc_reconnect", "standin_gain.spice", tmp_path)
+    low = 0.45 + 20 * bridge_input(12.5)
+    worst_us = 4 * math.log(0.5 * (1.2 - low) / 1e-3)
+    assert figures["acquisition_us"] == pytest.approx(worst_us, rel=0.02), output
+
+
+# worst run second of six, or last
+
+@pytest.mark.parametrize("order", ["12.5 25 38.5", "38.5 25 12.5"])
+def test_adc_reconnect_keeps_the_slowest_run(tmp_path, order):
+    edits = [("foreach temp_ntc 12.5 25 38.5", f"foreach temp_ntc {order}")]
+    figures, output = run("records/adc_reconnect", "standin_gain.spice", tmp_path, edits)
+    low = 0.45 + 20 * bridge_input(12.5)
+    worst_us = 4 * math.log(0.5 * (1.2 - low) / 1e-3)
+    assert figures["acquisition_us"] == pytest.approx(worst_us, rel=0.02), output
+
+
+def test_pd_toggle_level_and_rails(tmp_path):
+    figures, output = run("records/pd_toggle", "standin_gain.spice", tmp_path)
+    assert figures["out_pd_v"] == pytest.approx(0.45, abs=1e-3), output
+    assert figures["out_min_v"] == pytest.approx(0.45 + 20 * bridge_input(12.5), abs=1e-3), output
+    assert figures["out_within_rails"] == 1, output
+
+
+def test_pd_toggle_wake_of_a_first_order_channel(tmp_path):
+    figures, output = run("records/pd_toggle", "standin_clipping.spice", tmp_path)
+    # released at 1100.5 us of the 12.5 to 38.5 C sweep over 3 ms, from ref
+    released = 12.5 + 26 * 1100.5 / 3000
+    wake_us = 20 * math.log(20 * abs(bridge_input(released)) / 1e-3)
+    assert figures["wake_us"] == pytest.approx(wake_us, abs=2), output
+
+
+def test_pd_toggle_sees_out_below_the_rail(tmp_path):
+    # the sweep starts at -20 C, where out clips at -50 mV
+    edits = [(CLIPPING, f"{CLIPPING} lo=-0.05"), ("pwl(0 12.5 3m 38.5)", "pwl(0 -20 3m 38.5)")]
+    figures, output = run("records/pd_toggle", "standin_clipping.spice", tmp_path, edits)
+    assert figures["out_min_v"] == pytest.approx(-0.05, abs=1e-3), output
+    assert figures["out_within_rails"] == 0, output
+
+
+# slower run at 38.5 C, second or first
+
+@pytest.mark.parametrize("order", ["25 38.5", "38.5 25"])
+def test_supply_ramp_settling_of_a_first_order_channel(tmp_path, order):
+    edits = [("foreach temp_ntc 25 38.5", f"foreach temp_ntc {order}")]
+    figures, output = run("records/supply_ramp", "standin_clipping.spice", tmp_path, edits)
+    # from 0 V at the start of the run, counted from the end of the 10 us ramp
+    high = 0.45 + 20 * bridge_input(38.5)
+    assert figures["settle_us"] == pytest.approx(20 * math.log(high / 1e-3) - 10, abs=0.5), output
+    assert figures["final_gain"] == pytest.approx(20.0, abs=0.01), output
+
+
+def test_iref_open_supply_current(tmp_path):
+    figures, output = run("records/iref_open", "standin_load.spice", tmp_path)
+    # 6.0 uA of load, and nothing from the bench mirror
+    assert figures["supply_balance_ua"] == pytest.approx(6.0, abs=0.01), output
+    assert figures["supply_end_ua"] == pytest.approx(6.0, abs=0.01), output
+    assert figures["out_end_v"] == pytest.approx(0.45, abs=1e-3), output
+    assert figures["iref_pin_v"] == pytest.approx(0.0, abs=1e-6), output
+
+
+@pytest.mark.parametrize("bench, figure", [
+    ("records/adc_reconnect", "acquisition_us"),
+    ("records/pd_toggle", "wake_us"),
+    ("records/supply_ramp", "settle_us"),
+    ("records/iref_open", "supply_end_ua"),
+])
+def test_records_fail_on_a_garbled_channel(tmp_path, bench, figure):
+    figures, output = run(bench, "standin_garbled.spice", tmp_path)
+    assert figure not in figures
+    assert "error" in output.lower()
+
+
+def test_supply_ramp_fails_when_out_has_not_settled(tmp_path):
+    edits = [(CLIPPING, f"{CLIPPING} tau=100u")]
+    figures, output = run("records/supply_ramp", "standin_clipping.spice", tmp_path, edits)
+    assert "settle_us" not in figures
+    assert "error" in output.lower()
