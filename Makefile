@@ -8,7 +8,7 @@ SHELL       := /bin/bash
 PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac stability cmrr offset power noise function startup
+BENCHES := ac stability cmrr offset power noise function startup overdrive model
 
 .PHONY: sim pair-noise crossings records plots layout layout-picture test unit model-check kit-rules signoff
 

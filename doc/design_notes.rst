@@ -281,3 +281,57 @@ channel.
   judges each area as a whole. The script checks both, and reads 14.6 um
   at most and no wide-line violation on the drawn block (``make
   kit-rules``).
+
+11. Real-number model
+=====================
+
+The model (model/sabinamp.sv) solves the two buffers on the gain network and
+A3 on the quad in closed form at every 0.5 us step, and then applies the
+output limits, the overdrive hold, a first-order response at the channel's
+bandwidth and the slew limits. Its parameters come from the block decks of
+the model bench at each corner. The points below were met while it was
+built.
+
+- ``ref`` is a SystemVerilog keyword, so Icarus refuses a port of that name
+  with ``-g2012``. The port keeps the name as the escaped identifier
+  ``\ref``, and an instance connects it as ``.\ref (...)``.
+- The first dynamics deck woke the channel at balance only and read a wake
+  time of 8.7 us at tt, because the power-down level (0.447 V) is within
+  3 mV of the balanced output. The startup bench reads 55 to 61 us at the
+  full-scale ends. The deck now releases pd once at 12.5 C and once at
+  38.5 C and keeps the worse, 55.3 us at tt and 61.0 us at fast.
+- The noise deck stopped on ``setplot noise1``, because the plot names
+  follow the analyses run before it. The deck now reads the noise plot that
+  the analysis leaves current.
+- The power-down pulse of the full bridge sweep first sat at 25 C, where the
+  running output is within a few millivolts of the power-down level. A
+  scratch model whose output ignores pd then failed only through its noise.
+  The pulse now sits at 30 C, where the output is about 0.54 V.
+- The model's own tests first took the model's defaults, and failed once the
+  defaults were set to the typical corner's figures. Every test now writes
+  each parameter that its worked answer depends on.
+
+The sweep testbench was run once on scratch copies of the model that are
+not part of the project (``sabinamp_sweep_tb`` with the placeholder
+parameters that the model carried before its defaults were set to the
+typical corner). The results are listed below.
+
+=====================================================  =============  ==========================================
+Scratch copy                                           Failed checks  First failure
+=====================================================  =============  ==========================================
+outp and outn swapped into the quad (sign inverted)    12254          out 1.140 V at -20 C, not below 0.25 V
+output ignores pd                                      1000           out 0.544 V in power-down, not 0.450 V
+pd held high inside the model                          12116          out 0.450 V at -20 C, not below 0.25 V
+=====================================================  =============  ==========================================
+
+12. Overdrive
+=============
+
+The overdrive bench sweeps the NTC from -20 to 85 C in 0.5 C steps. At the
+slow corner the clipped output falls by about 27 uV a step above 75 C, about
+0.5 mV in all. The own
+row overdrive_foldback holds the largest fall to 1 mV, and the bench prints
+the figure in mV without a prefix, so the bench entry lists it under
+``as_printed``. The fall happens above 1.1 V, far outside the output span
+of 0.21 to 0.69 V, so a clipped reading cannot be taken for a temperature
+in range.

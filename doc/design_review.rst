@@ -78,13 +78,15 @@ extracted, and the figures quoted are its worst corner.
      - Quad legs of 1 MOhm, and the open-loop gain is measured in place with
        the real loads.
      - Ac bench rows aol_buffer and aol_diffamp. The gain row reads 25.90 dB
-       at fast. The model_gain row comes with the model.
+       at fast. The model, built on the loaded open-loop gains, agrees with
+       the channel within 0.001 dB at every corner (model bench).
    * - R8
      - The model row has no inputs and no bench that can run it.
      - medium
      - A command bench that simulates the blocks in place and runs the model
        in Icarus.
-     - Not built yet. The model_gain row is on the pending list.
+     - The model bench (benches/model.py), row model_gain at every corner.
+       The model and the channel differ by 0.0007 dB at worst (fast).
    * - R9
      - The drawn difference amplifier has no configuration of kind analog.
      - medium
@@ -103,7 +105,11 @@ extracted, and the figures quoted are its worst corner.
      - low
      - Quad legs of 1 MOhm, and the model takes its output limits from an
        overdrive bench.
-     - Comes with the model, on the pending list.
+     - Overdrive bench with own rows on the output limits, fold-back and
+       recovery at every corner. The output clips at 0.071 and 1.074 V at
+       fast, and the largest fall between neighbouring points is 0.027 mV
+       (slow). The model takes its limits from its own bench's sweep, and
+       plot_sweep.png in the datasheet draws both.
    * - R12
      - The area line was below the minimum device sizes.
      - low
@@ -141,8 +147,10 @@ column gives what each copy read.
      - The function bench prints the signed gain at each full-scale end.
      - Own rows function_end_low and function_end_high. The inverted copy
        also stops the function bench, because the gain in dB of a negative
-       ratio has no value. The model's sign is checked once the model is
-       built, and is on the pending list.
+       ratio has no value. The model's full bridge sweep checks the signed
+       gain at both full-scale ends and the clipped level at both ends (own
+       row model_sweep). A scratch copy of the model with its sign inverted
+       read 12254 failed checks.
    * - S3
      - A power-down that never turns the channel off passes power, startup
        and function.

@@ -48,11 +48,9 @@ module sabinamp_gain_tb;
     in_phase   = 0.0;
     quadrature = 0.0;
     count      = 0;
-    forever begin
-      now_us = $realtime / 1.0e3 - start_us;
-      angle  = 2.0 * pi * freq_hz * now_us * 1.0e-6;
-      if (now_us >= settle_us + 1.0e6 / freq_hz)
-        break;
+    now_us = 0.0;
+    while (now_us < settle_us + 1.0e6 / freq_hz) begin
+      angle = 2.0 * pi * freq_hz * now_us * 1.0e-6;
       if (now_us >= settle_us) begin
         in_phase   = in_phase + (out - \ref ) * $sin(angle);
         quadrature = quadrature + (out - \ref ) * $cos(angle);
@@ -61,6 +59,7 @@ module sabinamp_gain_tb;
       inp = common_v + amplitude_v * $sin(angle);
       inn = common_v - amplitude_v * $sin(angle);
       advance();
+      now_us = $realtime / 1.0e3 - start_us;
     end
 
     // amplitude over the differential peak, signed by the in-phase part

@@ -115,15 +115,15 @@ module sabinamp_sweep_tb;
   endtask
 
   task automatic check_gain(input real celsius, inout bit measured_here);
-    if (measured_here || temp_c < celsius)
-      return;
-    measured_here = 1;
-    measured      = (out - \ref ) / differential_v;
-    if (!settled())
-      fail($sformatf("gain at %0.1f C not measured", celsius));
-    else if (measured < gain_low || measured > gain_high)
-      fail($sformatf("gain %0.3f V/V at %0.1f C outside %0.2f to %0.2f", measured, celsius,
-                     gain_low, gain_high));
+    if (!measured_here && temp_c >= celsius) begin
+      measured_here = 1;
+      measured      = (out - \ref ) / differential_v;
+      if (!settled())
+        fail($sformatf("gain at %0.1f C not measured", celsius));
+      else if (measured < gain_low || measured > gain_high)
+        fail($sformatf("gain %0.3f V/V at %0.1f C outside %0.2f to %0.2f", measured, celsius,
+                       gain_low, gain_high));
+    end
   endtask
 
   initial begin

@@ -1,0 +1,560 @@
+==============================
+sabinamp datasheet
+==============================
+
+sabinamp is a three-op-amp instrumentation amplifier for IHP SG13G2 that
+reads an NTC thermistor bridge into a slow ADC. Two non-inverting buffers
+(A1, A2) share one R2-R1-R2 network of 19 + 2 + 19 rhigh units and drive a
+unity-gain difference amplifier (A3 with a quad of 1 MOhm rhigh legs), so
+that out = ref + 20 (inp - inn). One mirror tree copies the 200 nA reference
+into each op-amp and turns the channel off when pd is high. The channel
+draws 9.65 uW from 1.2 V at the typical corner.
+
+Figures in this datasheet name the run that made them. "Full run" is
+``signoff run signoff/sabinamp.toml`` as the test command runs it, with the
+difference amplifier as its extracted layout (capacitance only) and the
+other blocks as schematics with estimated wire loads. This view is called
+"A3 extracted". "Block run" is ``signoff run signoff/sabinamp_diffamp.toml``
+on the extracted difference amplifier alone. "Model" is the real-number
+model of section 5, run by the model bench at each corner.
+
+1. Pins
+=======
+
+The channel's pins are listed below.
+
+=========  =========  ====================================================
+Pin        Direction  Range and use
+=========  =========  ====================================================
+vdd, vss   supply     1.14 to 1.26 V
+inp, inn   input      bridge outputs, common mode 0.40 V, ±12 mV full scale
+ref        input      0.45 V, driven from at most 100 Ohm
+out        output     0.21 to 0.69 V over full scale, into 2 pF
+iref       input      200 nA sourced into the pin from vdd
+pd         input      power-down, active high, full swing on vdd
+=========  =========  ====================================================
+
+2. Electrical characteristics
+=============================
+
+The corners are tt (1.20 V, 27 C), slow (ss, 1.14 V, -20 C, resistors and
+capacitors wcs) and fast (ff, 1.26 V, 85 C, bcs). Mismatch rows take 30
+samples with fixed seeds. The bench bridge is a quarter bridge of 100 kOhm
+arms with an NTC of B = 3450 K, excited with 0.1 V centred at 0.4 V, and out
+is loaded with 2 pF.
+
+2.1 Specification rows
+----------------------
+
+The specification's rows are listed below with the worst figure over the
+corners, where it occurred, and its margin to the limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 10 18
+
+   * - Row
+     - Limit
+     - Worst
+     - At
+     - Margin
+     - View and run
+   * - Differential gain at 10 Hz
+     - 25.6 to 26.4 dB
+     - 25.90 dB (25.90 to 25.98)
+     - fast
+     - 0.30 dB
+     - A3 extracted, full run
+   * - -3 dB bandwidth into 2 pF
+     - at least 5 kHz
+     - 16.25 kHz
+     - fast
+     - 11.25 kHz
+     - A3 extracted, full run
+   * - Phase margin, inp buffer
+     - at least 55 deg
+     - 70.1 deg
+     - slow
+     - 15.1 deg
+     - A3 extracted, full run
+   * - Phase margin, inn buffer
+     - at least 55 deg
+     - 70.6 deg
+     - slow
+     - 15.6 deg
+     - A3 extracted, full run
+   * - Phase margin, difference amplifier
+     - at least 55 deg
+     - 67.2 deg
+     - fast
+     - 12.2 deg
+     - A3 extracted, full run
+   * - Phase margin, difference amplifier alone
+     - at least 55 deg
+     - 68.0 deg
+     - fast
+     - 13.0 deg
+     - extracted, block run
+   * - CMRR at 100 Hz, every sample
+     - at least 65 dB
+     - 73.8 dB
+     - fast, sample 9
+     - 8.8 dB
+     - A3 extracted, full run
+   * - Offset sigma, untrimmed
+     - at most 1.5 mV
+     - 0.49 mV
+     - tt
+     - 1.01 mV
+     - A3 extracted, full run
+   * - Channel power
+     - at most 12 uW
+     - 9.65 uW
+     - tt
+     - 2.35 uW
+     - A3 extracted, full run
+   * - Input-referred noise at 1 kHz, bridge included
+     - at most 300 nV/rtHz
+     - 195.7 nV/rtHz
+     - tt
+     - 104 nV/rtHz
+     - A3 extracted, full run
+   * - Model gain against the transistors
+     - at most 0.2 dB
+     - 0.0007 dB
+     - fast
+     - 0.199 dB
+     - model and A3 extracted, full run
+   * - Full-scale sweep gain, typical
+     - 25.6 to 26.4 dB
+     - 25.96 dB
+     - tt
+     - 0.36 dB
+     - A3 extracted, full run
+   * - Full-scale sweep gain
+     - 25.6 to 26.4 dB
+     - 25.90 dB
+     - fast
+     - 0.30 dB
+     - A3 extracted, full run
+   * - Start-up after pd release, to 1 mV
+     - at most 500 us
+     - 61.0 us
+     - fast
+     - 439 us
+     - A3 extracted, full run
+   * - Noise, stretch
+     - at most 150 nV/rtHz
+     - 195.7 nV/rtHz, missed
+     - tt
+     - -45.7 nV/rtHz
+     - A3 extracted, full run
+   * - CMRR, stretch
+     - at least 80 dB
+     - 73.8 dB, missed
+     - fast, sample 9
+     - -6.2 dB
+     - A3 extracted, full run
+
+Both stretch rows are missed. The noise is set by the flicker noise of the
+input pairs, and the chopped input stage of later work is meant to remove
+it. CMRR is above 80 dB in 74 of the 90 samples.
+
+2.2 Own rows
+------------
+
+The project's own rows guard the design aims and the cases in which a broken
+channel could still meet the rows above. They come from the same full run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 18 12 20
+
+   * - Row
+     - Limit
+     - Worst
+     - At
+     - Bench
+   * - Signed gain at 12.5 C and at 38.5 C
+     - 19.06 to 20.89
+     - 19.63 and 19.80
+     - fast
+     - function
+   * - Settled output after release at each end
+     - 19.06 to 20.89
+     - 19.63 and 19.80
+     - fast
+     - startup
+   * - Current with pd high
+     - at most 50 nA
+     - 18.7 nA
+     - fast
+     - startup
+   * - Saturation margin
+     - at least 20 mV
+     - 27.4 mV
+     - fast
+     - ac
+   * - Saturation margin, 30 samples
+     - at least 0 mV
+     - 23.2 mV
+     - fast, sample 24
+     - ac
+   * - Gain at 3 sigma, 30 samples a corner
+     - 25.6 to 26.4 dB
+     - 25.765 to 26.113 dB
+     - fast
+     - ac
+   * - First-stage output
+     - at least 0.2 V
+     - 0.344 V
+     - fast
+     - ac
+   * - Loaded open-loop gain, buffers
+     - at least 66 dB
+     - 61.9 dB, missed
+     - fast
+     - ac
+   * - Loaded open-loop gain, difference amplifier
+     - at least 66 dB
+     - 68.7 dB
+     - fast
+     - ac
+   * - Lowest unity-gain frequency
+     - at least 200 kHz
+     - 304 kHz
+     - fast
+     - ac
+   * - Thermal noise of R1, input-referred
+     - at least 20 nV/rtHz
+     - 38.1 nV/rtHz
+     - tt
+     - noise
+   * - Noise of A1's Rz, input-referred
+     - above 0.001 nV/rtHz
+     - 0.13 nV/rtHz
+     - tt
+     - noise
+   * - Model's own gain at 10 Hz
+     - 25.6 to 26.4 dB
+     - 25.90 dB (25.90 to 25.98)
+     - fast
+     - model
+   * - Failed checks of the model's full bridge sweep
+     - 0
+     - 0
+     - every corner
+     - model
+   * - Lowest output over the bridge sweep
+     - at most 0.21 V
+     - 0.071 V
+     - fast
+     - overdrive
+   * - Highest output over the bridge sweep
+     - at least 0.69 V
+     - 1.074 V
+     - fast
+     - overdrive
+   * - Largest fall of out between 0.5 C points
+     - at most 1 mV
+     - 0.027 mV
+     - slow
+     - overdrive
+   * - Recovery from overdrive to 1 mV
+     - at most 200 us
+     - 65.8 us
+     - fast
+     - overdrive
+
+The buffers' loaded open-loop gain misses its 66 dB aim at fast. The
+design notes (section 2) give four attempts and the analysis, and the row
+stays on the pending list with its best figure. The gain rows that it
+serves are met with 0.30 dB to spare.
+
+2.3 Drawn difference amplifier
+------------------------------
+
+The drawn block's own figures come from the block run, and the kit rules
+from ``make kit-rules`` (tests/kit_rules.py on the built GDS).
+
+===========================================================  ==================
+Figure                                                       Result
+===========================================================  ==================
+Area                                                         19269 um2
+Extracted capacitance                                        1086 fF
+DRC errors on the kit's deck                                 0
+LVS                                                          50 devices and 8 ports matched
+Largest N+ distance to a substrate tie (LU.b, 20 um)         14.6 um
+Wide-line spacing violations, Metal1 to Metal5, TopMetal2    0
+===========================================================  ==================
+
+3. Typical curves
+=================
+
+The curves are drawn by ``make plots`` (plots/draw.py), which runs the decks
+in plots/ and the mismatch benches with ``signoff sim`` and writes the PNG
+files below. Each plot names its run in small type. Plots are drawn outside
+CI.
+
+The differential gain and phase at the three corners are shown below. The
+gain at 10 Hz reads 25.96, 25.98 and 25.90 dB at tt, slow and fast.
+
+.. image:: plot_gain.png
+
+The input-referred noise density at tt, bridge included, is shown below. The
+flicker noise of the input pairs dominates up to a few kilohertz.
+
+.. image:: plot_noise.png
+
+The output over the full bridge sweep from -20 to 85 C at tt is shown below
+for the transistors (sweep_curve deck) and for the model (its full bridge
+sweep in the model bench at tt). The channel clips at 0.043 and 1.158 V,
+well beyond the output span of 0.21 to 0.69 V. Over the span the model lies
+within 2.0 mV of the transistors, its own noise included. Near the upper
+rail the transistors round off where the model clips sharply, and the two
+differ by up to 16 mV at 78.6 C.
+
+.. image:: plot_sweep.png
+
+The offset over 30 samples at tt and the CMRR over 30 samples at each corner
+are shown below.
+
+.. image:: plot_mismatch.png
+
+4. Behaviour outside normal operation
+=====================================
+
+4.1 Overdrive and clipping
+--------------------------
+
+The overdrive bench takes the channel through the bridge sweep from -20 to
+85 C, where the bridge gives -38.7 to +37.4 mV, and then steps the NTC from
+each end back to 25 C. The output clips without folding back, and settles
+to 1 mV within 66 us. The figures by corner are listed below
+(``signoff sim signoff/sabinamp.toml overdrive --corner C``).
+
+========================================  ==========  ==========  ==========
+Figure                                    tt          slow        fast
+========================================  ==========  ==========  ==========
+Lowest output                             0.043 V     0.029 V     0.071 V
+Highest output                            1.158 V     1.123 V     1.074 V
+Largest fall between 0.5 C points         0 mV        0.027 mV    0 mV
+Recovery from -20 C, to 1 mV              59.7 us     56.4 us     65.6 us
+Recovery from 85 C, to 1 mV               60.1 us     56.0 us     65.8 us
+========================================  ==========  ==========  ==========
+
+At slow the clipped output falls by about 0.5 mV in all above 75 C. That
+happens above 1.1 V, outside the output span.
+
+4.2 Recorded runs
+-----------------
+
+The following runs are recorded and not judged. ``make records`` runs each
+deck of benches/records/ at tt, slow and fast with ``signoff sim
+records/sabinamp.toml BENCH --corner C --samples 0``, and the figures below
+are from that run.
+
+=======================================================  =========  =========  =========
+Figure                                                   tt         slow       fast
+=======================================================  =========  =========  =========
+ADC reconnect, acquisition to 1 mV (adc_reconnect)       5.3 us     5.8 us     6.2 us
+pd pulse mid-sweep, out averaged over its last 50 us     0.215 V    0.219 V    0.241 V
+pd pulse mid-sweep, wake to 1 mV of the sweep            23.9 us    12.9 us    44.3 us
+pd pulse mid-sweep, lowest and highest out               0.108 V,   0.115 V,   0.110 V,
+                                                         0.693 V    0.694 V    0.692 V
+Supply ramp 0 to vdd in 10 us, settling to 1 mV          46.1 us    44.1 us    51.1 us
+Supply ramp, settled signed gain                         19.89      19.93      19.80
+iref open, supply current                                2.4 nA     0.34 nA    88 nA
+iref open, out                                           0.450 V    0.423 V    0.446 V
+=======================================================  =========  =========  =========
+
+The arrangements are as follows.
+
+- ADC reconnect. A second 2 pF sampling capacitor, precharged to 0 V or to
+  vdd, is joined to out through a kit CMOS transmission gate with 10 ns
+  edges, with the channel at balance and at both full-scale ends. The bench
+  load of 2 pF stays on out. The worst case at every corner is the high end
+  from 0 V.
+- pd pulse. pd is held high for 100 us in the middle of a 3 ms sweep from
+  12.5 to 38.5 C, and out is compared with the same sweep without the
+  pulse. Out stays between 0 V and vdd throughout.
+- Supply ramp. vdd rises from 0 V in 10 us with pd low, at balance and at
+  38.5 C, from all nodes at 0 V.
+- iref open. The bench mirror is left off the iref pin, and out is averaged
+  over the last 0.5 s of a 2 s run, because the slow corner starts from a
+  transient operating point and settles slowly.
+
+Note that an open iref leaves out near 0.42 to 0.45 V whatever the bridge
+does, which the ADC reads as a balanced bridge near 25 C. The channel has
+no fault flag, so a system that needs to detect a lost reference must watch
+the iref pin or the supply current.
+
+The output is not driven in power-down. It rests at 0.447 V at tt after
+200 us of power-down from start-up (model bench), but falls as low as
+0.108 V during a 100 us pulse in mid-sweep. The model holds out_pd_v, the
+former, and does not reproduce the fall during a short pulse.
+
+5. Real-number model
+====================
+
+model/sabinamp.sv is a SystemVerilog real-number model of the channel for
+chip simulation. Its ports are those of the channel, with inp, inn, ref and
+vdd as real and pd as logic (ref is a SystemVerilog keyword, so the port is
+the escaped identifier ``\ref``). At every 0.5 us step it adds the offset
+and a seeded noise sample to inp, solves the two buffers on the gain network
+and A3 on the quad in closed form, clamps the result to the output limits,
+holds a limit for recover_hold_us after overdrive, and moves out toward it
+by a first-order step at the channel's bandwidth, limited by the slew rates.
+An unknown pd or a NaN input gives a NaN output. With pd high out is
+out_pd_v, and after release it stays there for wake_us and then takes its
+settled value.
+
+The model bench (benches/model.py) makes the parameters at each corner from
+its own block decks in benches/model/, writes them into the run folder as a
+parameter file, runs the gain, recovery and sweep testbenches in Icarus, and
+simulates the channel's gain apart in channel.sp for the comparison. The
+gain is composed from each op-amp's loaded open-loop gain in place and the
+measured taps of the gain network and the quad, and never from the
+channel's gain. recover_hold_us is fitted so that the model's recovery
+equals the transistors'. The noise is white at the channel's own density at
+1 kHz, with the bridge arms' thermal noise taken out, so the model
+understates the flicker noise below 1 kHz. The parameters at each corner are
+listed below (``signoff sim signoff/sabinamp.toml model --corner C``, which
+the full run repeats).
+
+===================  =====================================  ==========  ==========  ==========
+Parameter            Source deck                            tt          slow        fast
+===================  =====================================  ==========  ==========  ==========
+aol_a1               opamps, in place at 10 Hz              3455        4811        1863
+aol_a2               opamps                                 2449        3611        1249
+aol_a3               opamps                                 4403        5617        2712
+fbp_outp, fbn_outn   gainnet                                0.525       0.525       0.525
+fbp_outn, fbn_outp   gainnet                                0.475       0.475       0.475
+quad taps            quad, A3 off                           0.499997    0.499999    0.499990
+bw_hz                response                               18351       19689       16250
+offset_v             response                               20.2 uV     20.0 uV     42.4 uV
+noise_v_rthz         response, bridge taken out             191.4 nV    177.3 nV    208.6 nV
+out_low_v            limits                                 0.0430 V    0.0293 V    0.0707 V
+out_headroom_v       limits                                 0.0418 V    0.0167 V    0.1860 V
+slew_rise_v_us       dynamics                               0.071       0.081       0.063
+slew_fall_v_us       dynamics                               0.095       0.106       0.086
+recover_hold_us      fitted                                 2.3 us      2.7 us      1.8 us
+out_pd_v             dynamics                               0.447 V     0.450 V     0.415 V
+wake_us              dynamics, worse of two ends            55.3 us     52.9 us     61.0 us
+===================  =====================================  ==========  ==========  ==========
+
+The model's gain against the channel's at 10 Hz is given below.
+
+==========  ==============  ==============  ==============
+Corner      Model           Channel         Difference
+==========  ==============  ==============  ==============
+tt          25.9571 dB      25.9572 dB      0.0001 dB
+slow        25.9762 dB      25.9762 dB      0.0000 dB
+fast        25.8997 dB      25.9004 dB      0.0007 dB
+==========  ==============  ==============  ==============
+
+``make model-check`` runs the three testbenches on the model's defaults,
+which are the typical corner's figures. The full bridge sweep
+(model/sabinamp_sweep_tb.sv) checks that out is never NaN, stays inside the
+rails and the model's limits, sits at out_pd_v in power-down, follows
+ref + 20 (inp - inn) in range, clips low at -20 C and high at 85 C, and has
+a signed gain between 19.06 and 20.89 at 12.5 and 38.5 C. It counts every
+failed check, and the own row model_sweep holds the count to 0 at each
+corner.
+
+6. Device sizing
+================
+
+The devices and the reason for each size are listed below. The op-amp is
+one cell used for A1, A2 and A3, and its operating points are those of A1
+at tt with the bridge balanced.
+
+6.1 Op-amp
+----------
+
+The op-amp's devices are listed below.
+
+====================  ==============================  ============================================================
+Device                Size                            Reason
+====================  ==============================  ============================================================
+XMbias                pmos 2u/10u                     unit of the PMOS mirrors, 200 nA, long for matching
+XMtail                pmos 8u/10u, ng=4               four units, 800 nA, vsd 485 mV against vdsat 167 mV
+XMload                pmos 16u/10u, ng=8              eight units, 1.6 uA for the second stage, ro 55 MOhm
+XMinp, XMinn          pmos 30u/3u, ng=4               90 um2 each for offset and flicker, gm/id 27.5, body on tail
+XMdiot, XMoutt        nmos 40u/2u, ng=4               top of the composite mirror, weak inversion, cascodes the stack
+XMdio1-3, XMout1-3    nmos 6u/10u                     triode stack, 135 um2 a side for matching, 6 um wide so XMoutt stays saturated at fast
+XMcs                  nmos 2u/8u                      1.6 uA at a vgs that holds the first-stage output at 0.34 V or more, 117 fF of gate
+XRz                   rppd 0.5u x 360u                187 kOhm, zero near 300 kHz for A3's 2 pF and quad load
+XCc                   cap_cmim 51.6u x 51.6u          4.0 pF, GBW 440 kHz at tt
+====================  ==============================  ============================================================
+
+6.2 Bias tree
+-------------
+
+The bias tree's devices are listed below. Each of the three output legs
+(a1, a2, a3) repeats the reference leg's composite.
+
+==================  ==============================  ============================================================
+Device              Size                            Reason
+==================  ==============================  ============================================================
+XMinv_p             pmos 0.15u/10u                  pd inverter, weak and long, drives only gates
+XMinv_n             nmos 0.15u/1u                   pd inverter, leaks 0.05 nA with pd low
+XMswitch            pmos 1u/0.5u                    series switch on iref, vds 5 mV at 200 nA
+XMshift             nmos 0.5u/4u                    W/L of 1/8 lifts the cascode gates by 336 mV
+XMref_1-3           nmos 2u/10u each                composite reference, 60 um2 for 1:1 matching, lower two in triode
+XMclamp             nmos 0.3u/0.5u                  holds the mirror gates at vss in power-down
+XMa1_c to XMa3_c    nmos 0.5u/4u                    cascode of each output leg, vds 395 mV against vdsat 141 mV
+XMa1_1 to XMa3_3    nmos 2u/10u each                same composite as the reference, 200 nA a leg
+XMpull_a1 to a3     pmos 0.3u/2u                    pull each ib line to vdd in power-down, 0.4 pA when off
+==================  ==============================  ============================================================
+
+6.3 Resistor networks
+---------------------
+
+The resistor networks are listed below. rhigh matches at 4.8 % um.
+
+==================  ==============================  ============================================================
+Network             Units                           Reason
+==================  ==============================  ============================================================
+Gain network        40 rhigh 1.4u x 47u, 46 kOhm    19 + 2 + 19 units set the gain of 20 by count, 65.8 um2 a unit holds the gain spread to 0.05 dB (sigma), and 46 kOhm lightens the buffers' load (sabinamp design notes, section 2)
+Quad                32 rhigh 1.3u x 112u and 2      8 units of 125 kOhm a leg give 1 MOhm, so the buffers keep their open-loop gain, and 1165 um2 a leg mismatch by 0.14 % for CMRR
+                    dummies
+==================  ==============================  ============================================================
+
+7. Layout and area
+==================
+
+The difference amplifier (A3 with its quad) is drawn by
+layout/sabinamp_diffamp.py with the kit's PCells. It is 157.5 um by
+122.3 um, 19269 um2 (block run). The quad stands in one row of 32 units
+interleaved ABCD DCBA with a dummy at each end, A3's input pair is drawn
+ABBA with dummies, and the two sides of the composite mirror are
+interdigitated.
+
+.. image:: sabinamp_diffamp_layout.png
+
+The rest of the channel is not drawn. Its area is estimated from the drawn
+block as follows. The op-amp with its MIM takes about 94.5 um by 122.3 um
+(11600 um2) of the drawn block, and the quad about 6400 um2 of rhigh. A1
+and A2 are taken at the same 11600 um2 each. The gain network's 40 units of
+1.4u x 47u at the quad's pitch take about 3400 um2, and the bias tree's
+23 devices about 1000 um2. With 15 % more for the wiring between blocks,
+the channel comes to about 54000 um2 (0.054 mm2). The estimate is not a
+drawn figure.
+
+8. What was not run
+===================
+
+The following were not run, or not run in full.
+
+- A1, A2, the gain network and the bias tree are not drawn, so they are
+  simulated as schematics with estimated wire loads.
+- The mismatch rows, the cmrr, offset, power and noise benches, the model
+  bench and the overdrive bench were not run at the crossing corners
+  (doc/crossings.rst lists what was).
+- The recorded runs of section 4.2 and the typical curves of section 3 are
+  outside CI and were run once each.
+- The model's noise is white. Its flicker noise below 1 kHz and the
+  output's fall during a short power-down are not modelled.
+- ngspice has no periodic noise analysis, and the channel has no clocked
+  part, so every noise figure is from ``.noise``.

@@ -39,7 +39,7 @@ The drawn difference amplifier is 157.5 um by 122.3 um (19269 um2). Its quad sta
 
 ## 2 Results
 
-The table below gives every row of the specification and the project's own rows from one `signoff run` of each configuration. The channel rows come from `signoff run signoff/sabinamp.toml`, in which the difference amplifier is its extracted layout (capacitance only) and A1, A2, the bias tree and the gain network are schematics with estimated wire loads. This view is called "A3 extracted" below. The block row comes from `signoff run signoff/sabinamp_diffamp.toml` on the extracted cell alone, which also passes DRC on the kit's deck and LVS. Each figure is the worst of the typical, slow and fast corners unless a corner is named. There is no model yet.
+The table below gives every row of the specification and the project's own rows from one `signoff run` of each configuration. The channel rows come from `signoff run signoff/sabinamp.toml`, in which the difference amplifier is its extracted layout (capacitance only) and A1, A2, the bias tree and the gain network are schematics with estimated wire loads. This view is called "A3 extracted" below. The block row comes from `signoff run signoff/sabinamp_diffamp.toml` on the extracted cell alone, which also passes DRC on the kit's deck and LVS. Each figure is the worst of the typical, slow and fast corners unless a corner is named. The model rows compare the real-number model (model/sabinamp.sv), whose parameters the model bench takes from block runs at each corner, with the channel in the same run. The datasheet, doc/datasheet.rst, gives every row with its margin, the device sizing, the typical curves, the model's parameters and the behaviour outside normal operation.
 
 | Row | Limit | Result | Worst at | Bench | View |
 |---|---|---|---|---|---|
@@ -56,7 +56,7 @@ The table below gives every row of the specification and the project's own rows 
 | Full-scale sweep gain, typical | 25.6 to 26.4 dB | 25.96 dB | tt | function | A3 extracted |
 | Full-scale sweep gain | 25.6 to 26.4 dB | 25.89 dB | fast | function | A3 extracted |
 | Start-up after pd release | at most 500 us | 61.0 us | fast | startup | A3 extracted |
-| Model gain against transistors | at most 0.2 dB | not built | | | model |
+| Model gain against transistors | at most 0.2 dB | 0.0007 dB | fast | model | model and A3 extracted |
 | Noise, stretch | at most 150 nV/rtHz | 196 nV/rtHz, missed | tt | noise | A3 extracted |
 | CMRR, stretch | at least 80 dB | 73.8 dB, missed | fast | cmrr | A3 extracted |
 
@@ -76,6 +76,12 @@ The own rows guard the design aims and the cases in which a broken channel would
 | Lowest unity-gain frequency | at least 200 kHz | 304 kHz | fast | ac |
 | Thermal noise of R1, input-referred | at least 20 nV/rtHz | 38.1 nV/rtHz | tt | noise |
 | Noise of A1's Rz, input-referred | above 0.001 nV/rtHz | 0.13 nV/rtHz | tt | noise |
+| Model's own gain at 10 Hz | 25.6 to 26.4 dB | 25.90 dB (25.90 to 25.98) | fast | model |
+| Failed checks of the model's full bridge sweep | 0 | 0 | every corner | model |
+| Lowest output over the bridge sweep, -20 to 85 C | at most 0.21 V | 0.071 V | fast | overdrive |
+| Highest output over the bridge sweep | at least 0.69 V | 1.074 V | fast | overdrive |
+| Largest fall of out between 0.5 C points | at most 1 mV | 0.027 mV | slow | overdrive |
+| Recovery from overdrive to 1 mV | at most 200 us | 65.8 us | fast | overdrive |
 
 The drawn block's own figures are listed below. Area and wiring capacitance come from the lvs and pex checks of `signoff run signoff/sabinamp_diffamp.toml`, and the kit rules from `make kit-rules` (tests/kit_rules.py on the built GDS).
 
@@ -92,7 +98,7 @@ Every figure not met, and every part not built yet, is listed in `signoff/pendin
 
 ## 3 Use
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pytest, a Python with KLayout's klayout module at `$PYTHON_EXE` (for the layout script and tests/kit_rules.py), and the sign-off command `signoff`, which runs KLayout, Magic and netgen for the drawn block. Only the last line of `signoff run`, SIGNOFF PASS, signs the design off. SIGNOFF OPEN means that everything that failed is on the pending list, and is not a sign-off.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 12 or 13 (iverilog and vvp, for the model), Python 3 with pytest, a Python with KLayout's klayout module at `$PYTHON_EXE` (for the layout script and tests/kit_rules.py), and the sign-off command `signoff`, which runs KLayout, Magic and netgen for the drawn block. Only the last line of `signoff run`, SIGNOFF PASS, signs the design off. SIGNOFF OPEN means that everything that failed is on the pending list, and is not a sign-off.
 
 The whole channel at typical, every bench once with the drawn difference amplifier built and extracted, with its figures printed:
 
@@ -106,4 +112,4 @@ The project's tests, the kit-rule figures of the drawn block and the whole sign-
 make test
 ```
 
-`make pair-noise` repeats the one-device noise run of the input pair. `make crossings` runs the channel's ac, stability, startup and function benches and the difference amplifier's loop bench at the crossings of the supply, temperature and passive corners, outside CI, and doc/crossings.rst gives their figures. `.ci/run` installs what the tests need and calls `make test`.
+`make model-check`, which `make test` also runs, runs the model's gain, recovery and full bridge sweep testbenches in Icarus on the model's typical defaults. `make plots` draws the datasheet's typical curves, and `make records` runs the recorded cases outside normal operation (ADC reconnect, pd pulse, supply ramp, open iref), both outside CI. `make pair-noise` repeats the one-device noise run of the input pair. `make crossings` runs the channel's ac, stability, startup and function benches and the difference amplifier's loop bench at the crossings of the supply, temperature and passive corners, outside CI, and doc/crossings.rst gives their figures. `.ci/run` installs what the tests need and calls `make test`.
