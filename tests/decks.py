@@ -50,9 +50,14 @@ def run(bench, standin, folder, edits=(), cell="sabinamp"):
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
                             capture_output=True, text=True, timeout=300)
     output = result.stdout + result.stderr
+    return figures_of(output), output
+
+
+def figures_of(output):
+    """Every 'name = value' line of a run's output."""
     figures = {}
     for line in output.splitlines():
         match = FIGURE.match(line.strip())
         if match:
             figures[match.group(1).lower()] = float(match.group(2))
-    return figures, output
+    return figures

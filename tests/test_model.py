@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from decks import FIGURE
+from decks import figures_of
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -53,12 +53,7 @@ def simulate(folder, bench, params=None, plusargs=(), model=MODEL, testbench=Non
     result = subprocess.run(["vvp", "-n", str(folder / f"{bench}.vvp"), *plusargs],
                             cwd=folder, capture_output=True, text=True, timeout=60)
     output = result.stdout + result.stderr
-    figures = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1).lower()] = float(match.group(2))
-    return figures, output, result.returncode
+    return figures_of(output), output, result.returncode
 
 
 def slewed_recovery_us(swing_v, slew_v_us, bw_hz=20e3, step_us=0.5, band_v=1e-3):
