@@ -29,7 +29,7 @@ SIZE = {
     "pair":    ("pmos",  "15u",    "3u",     2),     # half of XMinp or XMinn
     "top":     ("nmos",  "20u",    "2u",     2),     # half of XMdiot or XMoutt
     "stack":   ("nmos",  "6u",     "10u",    1),
-    "cs":      ("nmos",  "2u",     "8u",     1),
+    "cs":      ("nmos",  "1.7u",   "8u",     1),
     "rz":      ("rppd",  "0.5u",   "45u",    8),     # segments in series
     "cc":      ("cmim",  "51.6u",  "51.6u",  1),
     "unit":    ("rhigh", "1.3u",   "112u",   1),

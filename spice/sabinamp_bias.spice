@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------------
 * sabinamp_bias.spice    power-down bias mirror tree
 * ----------------------------------------------------------------------------
-* Operating points at tt, 27 C, 1.2 V. Each ib line copies iref 1:1.
+* Operating points at tt, 27 C, 1.2 V. Each ib line copies iref at 0.84,
+* which holds the channel near 8.1 uW.
 
 .subckt sabinamp_bias iref pd ib_a1 ib_a2 ib_a3 vdd vss
 
@@ -18,20 +19,20 @@ XMref_3   ref_s2       mirror_gate  vss          vss sg13_lv_nmos w=2u   l=10u
 XMclamp   mirror_gate  pd           enable       vss sg13_lv_nmos w=0.3u l=0.5u ; holds the mirror gates at vss in power-down
 
 * output legs
-XMa1_c    ib_a1 cascode_gate a1_c  vss sg13_lv_nmos w=0.5u l=4u  ; vds 395 mV against vdsat 141 mV at tt
-XMa1_1    a1_c  mirror_gate a1_s1 vss sg13_lv_nmos w=2u   l=10u ; same composite as the reference, 200 nA
-XMa1_2    a1_s1 mirror_gate a1_s2 vss sg13_lv_nmos w=2u   l=10u
-XMa1_3    a1_s2 mirror_gate vss   vss sg13_lv_nmos w=2u   l=10u
+XMa1_c    ib_a1 cascode_gate a1_c  vss sg13_lv_nmos w=0.5u l=4u  ; vds 400 mV against vdsat 136 mV at tt
+XMa1_1    a1_c  mirror_gate a1_s1 vss sg13_lv_nmos w=1.7u l=10u ; the reference's composite at 1.7u of 2u, 167 nA
+XMa1_2    a1_s1 mirror_gate a1_s2 vss sg13_lv_nmos w=1.7u l=10u
+XMa1_3    a1_s2 mirror_gate vss   vss sg13_lv_nmos w=1.7u l=10u
 
 XMa2_c    ib_a2 cascode_gate a2_c  vss sg13_lv_nmos w=0.5u l=4u
-XMa2_1    a2_c  mirror_gate a2_s1 vss sg13_lv_nmos w=2u   l=10u
-XMa2_2    a2_s1 mirror_gate a2_s2 vss sg13_lv_nmos w=2u   l=10u
-XMa2_3    a2_s2 mirror_gate vss   vss sg13_lv_nmos w=2u   l=10u
+XMa2_1    a2_c  mirror_gate a2_s1 vss sg13_lv_nmos w=1.7u l=10u
+XMa2_2    a2_s1 mirror_gate a2_s2 vss sg13_lv_nmos w=1.7u l=10u
+XMa2_3    a2_s2 mirror_gate vss   vss sg13_lv_nmos w=1.7u l=10u
 
 XMa3_c    ib_a3 cascode_gate a3_c  vss sg13_lv_nmos w=0.5u l=4u
-XMa3_1    a3_c  mirror_gate a3_s1 vss sg13_lv_nmos w=2u   l=10u
-XMa3_2    a3_s1 mirror_gate a3_s2 vss sg13_lv_nmos w=2u   l=10u
-XMa3_3    a3_s2 mirror_gate vss   vss sg13_lv_nmos w=2u   l=10u
+XMa3_1    a3_c  mirror_gate a3_s1 vss sg13_lv_nmos w=1.7u l=10u
+XMa3_2    a3_s1 mirror_gate a3_s2 vss sg13_lv_nmos w=1.7u l=10u
+XMa3_3    a3_s2 mirror_gate vss   vss sg13_lv_nmos w=1.7u l=10u
 
 * bias line pull-ups
 XMpull_a1 ib_a1 enable vdd vdd sg13_lv_pmos w=0.3u l=2u ; off in operation (0.4 pA), turns the op-amp PMOS off in power-down
