@@ -17,9 +17,11 @@ vsn sn 0 {0.40-vdiff/2}
 * Each side is R0 + (L || R1), fitted to the impedance that an ac current
 * injected at outp meets in the channel at tt: 1.44 kOhm at DC, rising through
 * the buffer loop to 30 to 60 kOhm from 40 kHz to 1 MHz, where the fit holds
-* to 30 % in magnitude. In the channel the far output also moves against the
-* near one (0.9 of it at DC, 0.7 near 200 kHz), which no passive network
-* shows, so this bench reads up to a degree more margin than the channel's.
+* to 30 % in magnitude. The fit was made with the op-amps at 200 nA of bias,
+* before the bias legs were cut to 167 nA, and was not made again. In the
+* channel the far output also moves against the near one (0.9 of it at DC,
+* 0.7 near 200 kHz), which no passive network shows, so this bench reads up
+* to a degree more margin than the channel's.
 rsp0 sp  sp1 1.44k
 lsp  sp1 inp 0.12
 rsp1 sp1 inp 48k
@@ -31,8 +33,9 @@ rsn1 sn1 inn 48k
 vref refs 0 0.45
 rref refs ref 100
 
-* bias from a cascoded NMOS mirror, 200 nA into the diode
-iref  vdd   ncas  200n
+* bias from a cascoded NMOS mirror, 167 nA into the diode: the channel's bias
+* tree copies its 200 nA reference at 0.84 into each op-amp
+iref  vdd   ncas  167n
 xcas0 ncas  ncas  nref 0 sg13_lv_nmos w=2u l=10u
 xmir0 nref  nref  0    0 sg13_lv_nmos w=2u l=10u
 xcas1 ibm   ncas  nmir 0 sg13_lv_nmos w=2u l=10u

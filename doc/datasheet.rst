@@ -7,8 +7,9 @@ reads an NTC thermistor bridge into a slow ADC. Two non-inverting buffers
 (A1, A2) share one R2-R1-R2 network of 19 + 2 + 19 rhigh units and drive a
 unity-gain difference amplifier (A3 with a quad of 1 MOhm rhigh legs), so
 that out = ref + 20 (inp - inn). One mirror tree copies the 200 nA reference
-into each op-amp and turns the channel off when pd is high. The channel
-draws 9.65 uW from 1.2 V at the typical corner.
+into each op-amp at 0.84 of its value (167 nA) and turns the channel off
+when pd is high. The channel draws 8.12 uW from 1.2 V at the typical corner
+(full run).
 
 Figures in this datasheet name the run that made them. "Full run" is
 ``signoff run signoff/sabinamp.toml`` as the test command runs it, with the
@@ -61,104 +62,104 @@ corners, where it occurred, and its margin to the limit.
      - View and run
    * - Differential gain at 10 Hz
      - 25.6 to 26.4 dB
-     - 25.90 dB (25.90 to 25.98)
+     - 25.89 dB (25.89 to 25.97)
      - fast
-     - 0.30 dB
+     - 0.29 dB
      - A3 extracted, full run
    * - -3 dB bandwidth into 2 pF
      - at least 5 kHz
-     - 16.25 kHz
+     - 13.64 kHz
      - fast
-     - 11.25 kHz
+     - 8.64 kHz
      - A3 extracted, full run
    * - Phase margin, inp buffer
      - at least 55 deg
-     - 70.1 deg
-     - slow
-     - 15.1 deg
+     - 69.1 deg
+     - fast
+     - 14.1 deg
      - A3 extracted, full run
    * - Phase margin, inn buffer
      - at least 55 deg
-     - 70.6 deg
-     - slow
-     - 15.6 deg
+     - 69.6 deg
+     - fast
+     - 14.6 deg
      - A3 extracted, full run
    * - Phase margin, difference amplifier
      - at least 55 deg
-     - 67.2 deg
+     - 64.1 deg
      - fast
-     - 12.2 deg
+     - 9.1 deg
      - A3 extracted, full run
    * - Phase margin, difference amplifier alone
      - at least 55 deg
-     - 68.0 deg
+     - 65.1 deg
      - fast
-     - 13.0 deg
+     - 10.1 deg
      - extracted, block run
    * - CMRR at 100 Hz, every sample
      - at least 65 dB
-     - 73.8 dB
+     - 73.7 dB
      - fast, sample 9
-     - 8.8 dB
+     - 8.7 dB
      - A3 extracted, full run
    * - Offset sigma, untrimmed
      - at most 1.5 mV
-     - 0.49 mV
+     - 0.50 mV
      - tt
-     - 1.01 mV
+     - 1.00 mV
      - A3 extracted, full run
    * - Channel power
      - at most 12 uW
-     - 9.65 uW
+     - 8.12 uW
      - tt
-     - 2.35 uW
+     - 3.88 uW
      - A3 extracted, full run
    * - Input-referred noise at 1 kHz, bridge included
      - at most 300 nV/rtHz
-     - 195.7 nV/rtHz
+     - 200.1 nV/rtHz
      - tt
-     - 104 nV/rtHz
+     - 99.9 nV/rtHz
      - A3 extracted, full run
    * - Model gain against the transistors
      - at most 0.2 dB
-     - 0.0007 dB
+     - 0.0009 dB
      - fast
      - 0.199 dB
      - model and A3 extracted, full run
    * - Full-scale sweep gain, typical
      - 25.6 to 26.4 dB
-     - 25.96 dB
+     - 25.95 dB
      - tt
-     - 0.36 dB
+     - 0.35 dB
      - A3 extracted, full run
    * - Full-scale sweep gain
      - 25.6 to 26.4 dB
-     - 25.90 dB
+     - 25.88 dB
      - fast
-     - 0.30 dB
+     - 0.28 dB
      - A3 extracted, full run
    * - Start-up after pd release, to 1 mV
      - at most 500 us
-     - 61.0 us
+     - 72.5 us
      - fast
-     - 439 us
+     - 427 us
      - A3 extracted, full run
    * - Noise, stretch
      - at most 150 nV/rtHz
-     - 195.7 nV/rtHz, missed
+     - 200.1 nV/rtHz, missed
      - tt
-     - -45.7 nV/rtHz
+     - -50.1 nV/rtHz
      - A3 extracted, full run
    * - CMRR, stretch
      - at least 80 dB
-     - 73.8 dB, missed
+     - 73.7 dB, missed
      - fast, sample 9
-     - -6.2 dB
+     - -6.3 dB
      - A3 extracted, full run
 
 Both stretch rows are missed. The noise is set by the flicker noise of the
 input pairs, and the chopped input stage of later work is meant to remove
-it. CMRR is above 80 dB in 74 of the 90 samples.
+it. CMRR is above 80 dB in 73 of the 90 samples.
 
 2.2 Own rows
 ------------
@@ -177,32 +178,32 @@ channel could still meet the rows above. They come from the same full run.
      - Bench
    * - Signed gain at 12.5 C and at 38.5 C
      - 19.06 to 20.89
-     - 19.63 and 19.80
+     - 19.58 and 19.77
      - fast
      - function
    * - Settled output after release at each end
      - 19.06 to 20.89
-     - 19.63 and 19.80
+     - 19.58 and 19.77
      - fast
      - startup
    * - Current with pd high
      - at most 50 nA
-     - 18.7 nA
+     - 16.1 nA
      - fast
      - startup
    * - Saturation margin
      - at least 20 mV
-     - 27.4 mV
+     - 32.6 mV
      - fast
      - ac
    * - Saturation margin, 30 samples
      - at least 0 mV
-     - 23.2 mV
+     - 27.9 mV
      - fast, sample 24
      - ac
    * - Gain at 3 sigma, 30 samples a corner
      - 25.6 to 26.4 dB
-     - 25.765 to 26.113 dB
+     - 25.751 to 26.110 dB
      - fast
      - ac
    * - First-stage output
@@ -212,17 +213,17 @@ channel could still meet the rows above. They come from the same full run.
      - ac
    * - Loaded open-loop gain, buffers
      - at least 66 dB
-     - 61.9 dB, missed
+     - 60.9 dB, missed
      - fast
      - ac
    * - Loaded open-loop gain, difference amplifier
      - at least 66 dB
-     - 68.7 dB
+     - 68.1 dB
      - fast
      - ac
    * - Lowest unity-gain frequency
      - at least 200 kHz
-     - 304 kHz
+     - 244 kHz
      - fast
      - ac
    * - Thermal noise of R1, input-referred
@@ -232,12 +233,12 @@ channel could still meet the rows above. They come from the same full run.
      - noise
    * - Noise of A1's Rz, input-referred
      - above 0.001 nV/rtHz
-     - 0.13 nV/rtHz
+     - 0.15 nV/rtHz
      - tt
      - noise
    * - Model's own gain at 10 Hz
      - 25.6 to 26.4 dB
-     - 25.90 dB (25.90 to 25.98)
+     - 25.89 dB (25.89 to 25.97)
      - fast
      - model
    * - Failed checks of the model's full bridge sweep
@@ -247,29 +248,29 @@ channel could still meet the rows above. They come from the same full run.
      - model
    * - Lowest output over the bridge sweep
      - at most 0.21 V
-     - 0.071 V
+     - 0.075 V
      - fast
      - overdrive
    * - Highest output over the bridge sweep
      - at least 0.69 V
-     - 1.074 V
+     - 1.057 V
      - fast
      - overdrive
    * - Largest fall of out between 0.5 C points
      - at most 1 mV
-     - 0.027 mV
+     - 0.032 mV
      - slow
      - overdrive
    * - Recovery from overdrive to 1 mV
      - at most 200 us
-     - 65.8 us
+     - 77.8 us
      - fast
      - overdrive
 
 The buffers' loaded open-loop gain misses its 66 dB aim at fast. The
 design notes (section 2) give four attempts and the analysis, and the row
 stays on the pending list with its best figure. The gain rows that it
-serves are met with 0.30 dB to spare.
+serves are met with 0.28 dB to spare.
 
 2.3 Drawn difference amplifier
 ------------------------------
@@ -297,7 +298,7 @@ files below. Each plot names its run in small type. Plots are drawn outside
 CI.
 
 The differential gain and phase at the three corners are shown below. The
-gain at 10 Hz reads 25.96, 25.98 and 25.90 dB at tt, slow and fast.
+gain at 10 Hz reads 25.95, 25.97 and 25.89 dB at tt, slow and fast.
 
 .. image:: plot_gain.png
 
@@ -308,11 +309,11 @@ flicker noise of the input pairs dominates up to a few kilohertz.
 
 The output over the full bridge sweep from -20 to 85 C at tt is shown below
 for the transistors (sweep_curve deck) and for the model (its full bridge
-sweep in the model bench at tt). The channel clips at 0.043 and 1.158 V,
+sweep in the model bench at tt). The channel clips at 0.045 and 1.151 V,
 well beyond the output span of 0.21 to 0.69 V. Over the span the model lies
-within 2.0 mV of the transistors, its own noise included. Near the upper
+within 1.4 mV of the transistors, its own noise included. Near the upper
 rail the transistors round off where the model clips sharply, and the two
-differ by up to 16 mV at 78.6 C.
+differ by up to 17 mV at 78 C.
 
 .. image:: plot_sweep.png
 
@@ -330,17 +331,17 @@ are shown below.
 The overdrive bench takes the channel through the bridge sweep from -20 to
 85 C, where the bridge gives -38.7 to +37.4 mV, and then steps the NTC from
 each end back to 25 C. The output clips without folding back, and settles
-to 1 mV within 66 us. The figures by corner are listed below
+to 1 mV within 78 us. The figures by corner are listed below
 (``signoff sim signoff/sabinamp.toml overdrive --corner C``).
 
 ========================================  ==========  ==========  ==========
 Figure                                    tt          slow        fast
 ========================================  ==========  ==========  ==========
-Lowest output                             0.043 V     0.029 V     0.071 V
-Highest output                            1.158 V     1.123 V     1.074 V
-Largest fall between 0.5 C points         0 mV        0.027 mV    0 mV
-Recovery from -20 C, to 1 mV              59.7 us     56.4 us     65.6 us
-Recovery from 85 C, to 1 mV               60.1 us     56.0 us     65.8 us
+Lowest output                             0.045 V     0.030 V     0.075 V
+Highest output                            1.151 V     1.121 V     1.057 V
+Largest fall between 0.5 C points         0 mV        0.032 mV    0 mV
+Recovery from -20 C, to 1 mV              70.3 us     66.5 us     77.8 us
+Recovery from 85 C, to 1 mV               70.8 us     66.2 us     77.7 us
 ========================================  ==========  ==========  ==========
 
 At slow the clipped output falls by about 0.5 mV in all above 75 C. That
@@ -357,15 +358,15 @@ are from that run.
 =======================================================  =========  =========  =========
 Figure                                                   tt         slow       fast
 =======================================================  =========  =========  =========
-ADC reconnect, acquisition to 1 mV (adc_reconnect)       5.3 us     5.8 us     6.2 us
-pd pulse mid-sweep, out averaged over its last 50 us     0.215 V    0.219 V    0.241 V
-pd pulse mid-sweep, wake to 1 mV of the sweep            23.9 us    12.9 us    44.3 us
-pd pulse mid-sweep, lowest and highest out               0.108 V,   0.115 V,   0.110 V,
-                                                         0.693 V    0.694 V    0.692 V
-Supply ramp 0 to vdd in 10 us, settling to 1 mV          46.1 us    44.1 us    51.1 us
-Supply ramp, settled signed gain                         19.89      19.93      19.80
-iref open, supply current                                2.4 nA     0.34 nA    88 nA
-iref open, out                                           0.450 V    0.423 V    0.446 V
+ADC reconnect, acquisition to 1 mV (adc_reconnect)       6.8 us     5.8 us     9.2 us
+pd pulse mid-sweep, out averaged over its last 50 us     0.217 V    0.221 V    0.247 V
+pd pulse mid-sweep, wake to 1 mV of the sweep            19.1 us    24.5 us    50.8 us
+pd pulse mid-sweep, lowest and highest out               0.115 V,   0.124 V,   0.114 V,
+                                                         0.692 V    0.693 V    0.691 V
+Supply ramp 0 to vdd in 10 us, settling to 1 mV          55.1 us    52.5 us    61.6 us
+Supply ramp, settled signed gain                         19.88      19.93      19.77
+iref open, supply current                                2.1 nA     0.34 nA    78 nA
+iref open, out                                           0.451 V    0.421 V    0.455 V
 =======================================================  =========  =========  =========
 
 The arrangements are as follows.
@@ -384,14 +385,14 @@ The arrangements are as follows.
   over the last 0.5 s of a 2 s run, because the slow corner starts from a
   transient operating point and settles slowly.
 
-Note that an open iref leaves out near 0.42 to 0.45 V whatever the bridge
+Note that an open iref leaves out near 0.42 to 0.46 V whatever the bridge
 does, which the ADC reads as a balanced bridge near 25 C. The channel has
 no fault flag, so a system that needs to detect a lost reference must watch
 the iref pin or the supply current.
 
-The output is not driven in power-down. It rests at 0.447 V at tt after
+The output is not driven in power-down. It rests at 0.448 V at tt after
 200 us of power-down from start-up (model bench), but falls as low as
-0.108 V during a 100 us pulse in mid-sweep. The model holds out_pd_v, the
+0.114 V during a 100 us pulse in mid-sweep. The model holds out_pd_v, the
 former, and does not reproduce the fall during a short pulse.
 
 5. Real-number model
@@ -425,22 +426,22 @@ the full run repeats).
 ===================  =====================================  ==========  ==========  ==========
 Parameter            Source deck                            tt          slow        fast
 ===================  =====================================  ==========  ==========  ==========
-aol_a1               opamps, in place at 10 Hz              3455        4811        1863
-aol_a2               opamps                                 2449        3611        1249
-aol_a3               opamps                                 4403        5617        2712
+aol_a1               opamps, in place at 10 Hz              3215        4543        1684
+aol_a2               opamps                                 2230        3317        1113
+aol_a3               opamps                                 4225        5485        2535
 fbp_outp, fbn_outn   gainnet                                0.525       0.525       0.525
 fbp_outn, fbn_outp   gainnet                                0.475       0.475       0.475
 quad taps            quad, A3 off                           0.499997    0.499999    0.499990
-bw_hz                response                               18351       19689       16250
-offset_v             response                               20.2 uV     20.0 uV     42.4 uV
-noise_v_rthz         response, bridge taken out             191.4 nV    177.3 nV    208.6 nV
-out_low_v            limits                                 0.0430 V    0.0293 V    0.0707 V
-out_headroom_v       limits                                 0.0418 V    0.0167 V    0.1860 V
-slew_rise_v_us       dynamics                               0.071       0.081       0.063
-slew_fall_v_us       dynamics                               0.095       0.106       0.086
-recover_hold_us      fitted                                 2.3 us      2.7 us      1.8 us
-out_pd_v             dynamics                               0.447 V     0.450 V     0.415 V
-wake_us              dynamics, worse of two ends            55.3 us     52.9 us     61.0 us
+bw_hz                response                               15528       16673       13645
+offset_v             response                               20.9 uV     20.6 uV     49.0 uV
+noise_v_rthz         response, bridge taken out             195.9 nV    181.1 nV    214.1 nV
+out_low_v            limits                                 0.0446 V    0.0298 V    0.0750 V
+out_headroom_v       limits                                 0.0490 V    0.0191 V    0.2031 V
+slew_rise_v_us       dynamics                               0.060       0.065       0.054
+slew_fall_v_us       dynamics                               0.080       0.085       0.073
+recover_hold_us      fitted                                 2.3 us      3.1 us      1.8 us
+out_pd_v             dynamics                               0.448 V     0.450 V     0.421 V
+wake_us              dynamics, worse of two ends            65.0 us     62.2 us     72.5 us
 ===================  =====================================  ==========  ==========  ==========
 
 The model's gain against the channel's at 10 Hz is given below.
@@ -448,9 +449,9 @@ The model's gain against the channel's at 10 Hz is given below.
 ==========  ==============  ==============  ==============
 Corner      Model           Channel         Difference
 ==========  ==============  ==============  ==============
-tt          25.9571 dB      25.9572 dB      0.0001 dB
-slow        25.9762 dB      25.9762 dB      0.0000 dB
-fast        25.8997 dB      25.9004 dB      0.0007 dB
+tt          25.9516 dB      25.9519 dB      0.0003 dB
+slow        25.9730 dB      25.9731 dB      0.0001 dB
+fast        25.8860 dB      25.8869 dB      0.0009 dB
 ==========  ==============  ==============  ==============
 
 ``make model-check`` runs the three testbenches on the model's defaults,
@@ -477,22 +478,24 @@ The op-amp's devices are listed below.
 ====================  ==============================  ============================================================
 Device                Size                            Reason
 ====================  ==============================  ============================================================
-XMbias                pmos 2u/10u                     unit of the PMOS mirrors, 200 nA, long for matching
-XMtail                pmos 8u/10u, ng=4               four units, 800 nA, vsd 485 mV against vdsat 167 mV
-XMload                pmos 16u/10u, ng=8              eight units, 1.6 uA for the second stage, ro 55 MOhm
-XMinp, XMinn          pmos 30u/3u, ng=4               90 um2 each for offset and flicker, gm/id 27.5, body on tail
+XMbias                pmos 2u/10u                     unit of the PMOS mirrors, 167 nA, long for matching
+XMtail                pmos 8u/10u, ng=4               four units, 670 nA, vsd 492 mV against vdsat 159 mV
+XMload                pmos 16u/10u, ng=8              eight units, 1.34 uA for the second stage, ro 64 MOhm
+XMinp, XMinn          pmos 30u/3u, ng=4               90 um2 each for offset and flicker, gm/id 28.1, gm 9.4 uS, body on tail
 XMdiot, XMoutt        nmos 40u/2u, ng=4               top of the composite mirror, weak inversion, cascodes the stack
 XMdio1-3, XMout1-3    nmos 6u/10u                     triode stack, 135 um2 a side for matching, 6 um wide so XMoutt stays saturated at fast
-XMcs                  nmos 2u/8u                      1.6 uA at a vgs that holds the first-stage output at 0.34 V or more, 117 fF of gate
+XMcs                  nmos 1.7u/8u                    1.34 uA at a vgs that holds the first-stage output at 0.34 V or more, gm 12.9 uS, 100 fF of gate
 XRz                   rppd 0.5u x 360u                187 kOhm, zero near 300 kHz for A3's 2 pF and quad load
-XCc                   cap_cmim 51.6u x 51.6u          4.0 pF, GBW 440 kHz at tt
+XCc                   cap_cmim 51.6u x 51.6u          4.0 pF, GBW 375 kHz at tt
 ====================  ==============================  ============================================================
 
 6.2 Bias tree
 -------------
 
 The bias tree's devices are listed below. Each of the three output legs
-(a1, a2, a3) repeats the reference leg's composite.
+(a1, a2, a3) repeats the reference leg's composite at 1.7 um of its 2 um
+width, so that each leg sinks 0.84 of iref and the channel stays near the
+plan's power budget of 8.2 uW (sabinamp design notes, section 13).
 
 ==================  ==============================  ============================================================
 Device              Size                            Reason
@@ -503,8 +506,8 @@ XMswitch            pmos 1u/0.5u                    series switch on iref, vds 5
 XMshift             nmos 0.5u/4u                    W/L of 1/8 lifts the cascode gates by 336 mV
 XMref_1-3           nmos 2u/10u each                composite reference, 60 um2 for 1:1 matching, lower two in triode
 XMclamp             nmos 0.3u/0.5u                  holds the mirror gates at vss in power-down
-XMa1_c to XMa3_c    nmos 0.5u/4u                    cascode of each output leg, vds 395 mV against vdsat 141 mV
-XMa1_1 to XMa3_3    nmos 2u/10u each                same composite as the reference, 200 nA a leg
+XMa1_c to XMa3_c    nmos 0.5u/4u                    cascode of each output leg, vds 400 mV against vdsat 136 mV
+XMa1_1 to XMa3_3    nmos 1.7u/10u each              the reference's composite at 1.7u of 2u, 167 nA a leg
 XMpull_a1 to a3     pmos 0.3u/2u                    pull each ib line to vdd in power-down, 0.4 pA when off
 ==================  ==============================  ============================================================
 
@@ -551,9 +554,12 @@ The following were not run, or not run in full.
   simulated as schematics with estimated wire loads.
 - The mismatch rows, the cmrr, offset, power and noise benches, the model
   bench and the overdrive bench were not run at the crossing corners
-  (doc/crossings.rst lists what was).
+  (the sabinamp crossing runs list what was).
 - The recorded runs of section 4.2 and the typical curves of section 3 are
-  outside CI and were run once each.
+  outside CI and were run once each on the present design.
+- The diffamp_loop bench's source impedances, which stand in for A1 and A2,
+  were fitted with the op-amps at 200 nA of bias and were not fitted again
+  after the power change; the bench biases the block at 167 nA.
 - The model's noise is white. Its flicker noise below 1 kHz and the
   output's fall during a short power-down are not modelled.
 - ngspice has no periodic noise analysis, and the channel has no clocked

@@ -48,7 +48,8 @@ so far are listed below, with A2's figure from the ac bench.
 4   gain network units 25 kOhm to 46 kOhm        67.7 dB  71.1 dB  61.9 dB
 ==  ===========================================  =======  =======  =======
 
-Attempt 4 is the committed design (full run). It also carries the wider
+Attempt 4 was the committed design until the power change of section 13
+(full run). It also carries the wider
 mirror stack of section 7, which alone costs A2 0.6 dB at fast. The
 heavier gain network halves the part of the load that it draws, so A2 now
 drives about 500 kOhm. The gain row is met at every corner (25.90 dB at
@@ -71,6 +72,10 @@ saturation margin at fast, lowered A2's fast figure to 58.7 and 56.9 dB. A
 longer pair (40u/4u) gave 67.3 dB at tt but left A3 with 53.9 degrees of
 phase margin at tt.
 
+The power change of section 13 runs every op-amp at 0.84 of the former
+current, and A2 now reads 67.0, 70.4 and 60.9 dB at tt, slow and fast (full
+run). The gain row reads 25.89 dB at fast.
+
 3. Second-stage current
 =======================
 
@@ -80,7 +85,8 @@ degrees at fast, and the saturation margin at fast falls to -29.5 mV (ac and
 stability benches at tt and fast). The load was raised to eight units
 (1.6 uA), which the budget had allowed for stability at full scale. Power
 rises from the budgeted 8.2 uW to 9.65 uW (power bench, tt), inside the 12 uW
-of the specification.
+of the specification. Section 13 later scaled every op-amp's current by
+0.84, so the second stage now runs at 1.34 uA and the channel at 8.12 uW.
 
 4. Nulling resistor
 ===================
@@ -299,7 +305,8 @@ built.
   time of 8.7 us at tt, because the power-down level (0.447 V) is within
   3 mV of the balanced output. The startup bench reads 55 to 61 us at the
   full-scale ends. The deck now releases pd once at 12.5 C and once at
-  38.5 C and keeps the worse, 55.3 us at tt and 61.0 us at fast.
+  38.5 C and keeps the worse, 55.3 us at tt and 61.0 us at fast before
+  the power change of section 13 (65.0 and 72.5 us after it).
 - The noise deck stopped on ``setplot noise1``, because the plot names
   follow the analyses run before it. The deck now reads the noise plot that
   the analysis leaves current.
@@ -328,10 +335,55 @@ pd held high inside the model                          12116          out 0.450 
 =============
 
 The overdrive bench sweeps the NTC from -20 to 85 C in 0.5 C steps. At the
-slow corner the clipped output falls by about 27 uV a step above 75 C, about
-0.5 mV in all. The own
-row overdrive_foldback holds the largest fall to 1 mV, and the bench prints
+slow corner the clipped output falls by up to 32 uV a step above 75 C, about
+0.5 mV in all. The own row overdrive_foldback holds the largest fall to 1 mV, and the bench prints
 the figure in mV without a prefix, so the bench entry lists it under
 ``as_printed``. The fall happens above 1.1 V, far outside the output span
 of 0.21 to 0.69 V, so a clipped reading cannot be taken for a temperature
 in range.
+
+13. Power budget
+================
+
+The plan budgets the channel at 8.2 uW at tt. With the second stages at
+1.6 uA (section 3) the channel drew 9.65 uW (power bench, tt), inside the
+specification's 12 uW but above the budget. Every op-amp current is a copy
+of iref, so the budget is met by copying less of it rather than by
+resizing each op-amp.
+
+The first try narrowed only the bias tree's output legs, from 2 um to
+1.7 um a device, so that each leg sinks 0.84 of iref (167 nA). Every
+op-amp current falls by the same factor, but the second-stage NMOS kept its
+2u/8u and so ran at a lower vgs, which pulled the first-stage output down.
+The saturation margin at fast fell to 13.3 mV against the own row's 20 mV
+(ac bench, fast, scratch copy).
+
+The second try kept the narrower legs and narrowed XMcs from 2u/8u to
+1.7u/8u, the same ratio, so that its vgs and the first-stage output stay
+where they were. This is the committed design. Its figures, from the full
+run of the test command, against the former design's are listed below.
+
+==========================================  ==============  ==============
+Figure                                      1.6 uA stage    1.34 uA stage
+==========================================  ==============  ==============
+Channel power, tt                           9.65 uW         8.12 uW
+Saturation margin, fast                     27.4 mV         32.6 mV
+A2 loaded open-loop gain, fast              61.9 dB         60.9 dB
+Gain at 10 Hz, fast                         25.90 dB        25.89 dB
+Bandwidth, fast                             16.25 kHz       13.64 kHz
+Lowest unity-gain frequency, fast           304 kHz         244 kHz
+Phase margin, difference amplifier, fast    67.2 deg        64.1 deg
+Noise at 1 kHz, tt                          195.7 nV/rtHz   200.1 nV/rtHz
+Offset sigma, tt                            0.49 mV         0.50 mV
+Lowest CMRR sample, fast                    73.8 dB         73.7 dB
+Start-up, fast                              61.0 us         72.5 us
+==========================================  ==============  ==============
+
+The trade is 1 dB more shortfall on the buffers' open-loop gain aim, which
+was already missed and stays on the pending list, and 4 nV/rtHz more
+noise, for a channel inside the plan's power budget. Every row of the
+specification is still met, with 0.28 dB to spare on the gain rows. The
+drawn difference amplifier was redrawn with the narrower XMcs, and its
+block run passes DRC and LVS. Its loop bench (diffamp_loop) now biases the
+block at the channel's 167 nA and reads pm_diffamp of 65.1 degrees at fast
+(block run); its source impedances are those fitted before the change.

@@ -28,8 +28,8 @@ extracted, and the figures quoted are its worst corner.
        feedback leg (fb) as separate pins, joined in the channel. The
        stability deck wires the channel from its blocks with a probe at each
        op-amp output.
-     - Stability bench with A3 extracted, 67.2 degrees at fast, and the
-       diffamp_loop bench on the extracted cell alone, 68.0 degrees at fast.
+     - Stability bench with A3 extracted, 64.1 degrees at fast, and the
+       diffamp_loop bench on the extracted cell alone, 65.1 degrees at fast.
        Before the fixes of section 3 the schematic read 57.7 degrees.
    * - R2
      - A bench NTC that follows the die temperature puts 37 to 39 mV on the
@@ -45,9 +45,9 @@ extracted, and the figures quoted are its worst corner.
      - high
      - Self-cascoded (composite) mirror and a second stage whose vgs holds the
        first-stage output at 0.34 V or more.
-     - Own rows first_stage (0.344 V at fast) and saturation (27.4 mV at
+     - Own rows first_stage (0.344 V at fast) and saturation (32.6 mV at
        fast since section 3's case C1), and the loaded open-loop gain rows.
-       The buffers' 66 dB aim is missed at fast (61.9 dB) and is on the
+       The buffers' 66 dB aim is missed at fast (60.9 dB) and is on the
        pending list.
    * - R4
      - Breaking one buffer hides the common-mode loop, where both buffers are
@@ -56,19 +56,19 @@ extracted, and the figures quoted are its worst corner.
      - Both buffers are also broken together with one in-phase test source,
        and each buffer's figure is the worst of its breaks. No MIM across R2
        was needed.
-     - Stability bench, pm_buffer_p 70.1 degrees at slow.
+     - Stability bench, pm_buffer_p 69.1 degrees at fast.
    * - R5
      - At full scale the class-A buffers run short of current and the
        compensation zero moves into the right half-plane.
      - medium
-     - Quad legs of 1 MOhm, second stage at 1.6 uA and Rz of 187 kOhm.
+     - Quad legs of 1 MOhm, second stage at 1.34 uA and Rz of 187 kOhm.
      - Stability bench at balance and both full-scale ends. Rz of 31 kOhm
        read 32 degrees there (design notes, section 4).
    * - R6
      - A second-stage NMOS sized as three mirror units adds about 1.4 pF of
        gate capacitance and misplaces the zero.
      - medium
-     - Second stage 2u/8u (117 fF of gate), Rz set by simulation, and A3's
+     - Second stage 1.7u/8u (100 fF of gate), Rz set by simulation, and A3's
        loop includes the quad.
      - Stability rows at every corner.
    * - R7
@@ -77,7 +77,7 @@ extracted, and the figures quoted are its worst corner.
      - medium
      - Quad legs of 1 MOhm, and the open-loop gain is measured in place with
        the real loads.
-     - Ac bench rows aol_buffer and aol_diffamp. The gain row reads 25.90 dB
+     - Ac bench rows aol_buffer and aol_diffamp. The gain row reads 25.89 dB
        at fast. The model, built on the loaded open-loop gains, agrees with
        the channel within 0.001 dB at every corner (model bench).
    * - R8
@@ -86,7 +86,7 @@ extracted, and the figures quoted are its worst corner.
      - A command bench that simulates the blocks in place and runs the model
        in Icarus.
      - The model bench (benches/model.py), row model_gain at every corner.
-       The model and the channel differ by 0.0007 dB at worst (fast).
+       The model and the channel differ by 0.0009 dB at worst (fast).
    * - R9
      - The drawn difference amplifier has no configuration of kind analog.
      - medium
@@ -99,15 +99,15 @@ extracted, and the figures quoted are its worst corner.
      - low
      - Flicker taken from a one-device run, and the pair enlarged to 30u/3u.
      - ``make pair-noise`` (88 nV/rtHz for one device at 1 kHz) and the noise
-       row, 196 nV/rtHz at tt. The 150 nV/rtHz stretch is missed.
+       row, 200 nV/rtHz at tt. The 150 nV/rtHz stretch is missed.
    * - R11
      - Beyond full scale the output folds back at the fast corner.
      - low
      - Quad legs of 1 MOhm, and the model takes its output limits from an
        overdrive bench.
      - Overdrive bench with own rows on the output limits, fold-back and
-       recovery at every corner. The output clips at 0.071 and 1.074 V at
-       fast, and the largest fall between neighbouring points is 0.027 mV
+       recovery at every corner. The output clips at 0.075 and 1.057 V at
+       fast, and the largest fall between neighbouring points is 0.032 mV
        (slow). The model takes its limits from its own bench's sweep, and
        plot_sweep.png in the datasheet draws both.
    * - R12
@@ -156,8 +156,8 @@ column gives what each copy read.
        and function.
      - The startup bench measures the current from vdd, iref and ref with pd
        high.
-     - Own row pd_current (at most 50 nA, 19.0 nA at fast), and the planted
-       fault pd_ignored, which reads 8114 nA at tt.
+     - Own row pd_current (at most 50 nA, 16.1 nA at fast), and the planted
+       fault pd_ignored, which reads 6663 to 6882 nA over the three corners.
 
 3. Cases from the review of the channel
 =======================================
@@ -166,9 +166,11 @@ The landed channel was run again, with ``signoff run`` and with
 ``signoff sim`` at corners that the sign-off configuration does not name.
 Four cases needed work before the difference amplifier was drawn. The
 failing case, its fix and the covering row or run are given below. The
-figures of the fixes come from the full run on the schematic before the
-difference amplifier was drawn, unless A3 extracted is named, and the
-design notes give the attempts behind each.
+figures in the failing case and the fix come from the runs of that time,
+on the schematic before the difference amplifier was drawn. The figures in
+the last column come from the present full run (A3 extracted, after the
+power change of the sabinamp design notes, section 13) and the present
+crossing runs. The design notes give the attempts behind each.
 
 .. list-table::
    :header-rows: 1
@@ -184,27 +186,26 @@ design notes give the attempts behind each.
        6.3 mV, so some parts left saturation.
      - The triode stack under the mirror's top devices widened from 4.5 um
        to 6 um, so it drops less (design notes, section 7).
-     - Own row saturation at 20 mV or more at every corner (27.4 mV at
+     - Own row saturation at 20 mV or more at every corner (32.6 mV at
        fast), and own row saturation_mismatch over 30 samples at fast
-       (22.3 mV at worst).
+       (27.9 mV at worst).
    * - C2
      - A3's margin was 57.7 degrees at fast and at ss, 1.14 V, -20 C with
        fast passives, which left 2.7 degrees for the drawn cell's parasitics.
      - Rz raised from 125 kOhm to 187 kOhm (design notes, section 8).
-     - Stability bench at every corner (68.0 degrees at worst on the
-       schematic, 67.2 degrees with A3 extracted) and the crossing runs
-       (67.2 degrees at worst, A3 extracted).
+     - Stability bench at every corner (64.1 degrees at worst, at fast)
+       and the crossing runs (64.1 degrees at worst).
    * - C3
      - The gain row had 0.26 dB left at fast, because the buffers' loaded
        open-loop gain was 59.8 dB there.
      - The gain network's units went to 46 kOhm, which lightens the
-       buffers' load (61.9 dB at fast). The open-loop gain aim of 66 dB
-       stays on the pending list with its attempts.
-     - Gain and function rows with A3 extracted (25.90 and 25.89 dB at
-       fast), and the crossing runs (25.89 dB at worst).
+       buffers' load (61.9 dB at fast then, 60.9 dB now). The open-loop
+       gain aim of 66 dB stays on the pending list with its attempts.
+     - Gain and function rows with A3 extracted (25.89 and 25.88 dB at
+       fast), and the crossing runs (25.88 dB at worst).
    * - C4
      - The gain spread over mismatch reached 25.598 dB at 3 sigma below the
        mean at fast, set mostly by R1's two 16.8 um2 units.
      - Gain network units of 65.8 um2 (1.4u x 47u), four times the area.
      - Own row gain_spread, 3 sigma about the mean of 30 samples at tt,
-       slow and fast (25.76 dB at worst).
+       slow and fast (25.75 dB at worst).

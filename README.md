@@ -1,10 +1,10 @@
 # sabinamp
 
-sabinamp is a microwatt three-op-amp instrumentation amplifier IP for IHP SG13G2. It reads an NTC thermistor bridge into a slow ADC with a differential gain of 20 (26 dB) and draws 9.65 uW from 1.2 V. The output is ref + 20 (inp - inn), so a ±12 mV bridge around a 0.45 V reference spans 0.21 to 0.69 V into the ADC's 2 pF sampling capacitor.
+sabinamp is a microwatt three-op-amp instrumentation amplifier IP for IHP SG13G2. It reads an NTC thermistor bridge into a slow ADC with a differential gain of 20 (26 dB) and draws 8.12 uW from 1.2 V. The output is ref + 20 (inp - inn), so a ±12 mV bridge around a 0.45 V reference spans 0.21 to 0.69 V into the ADC's 2 pF sampling capacitor.
 
 ## 1 Block diagram
 
-Two non-inverting buffers (A1, A2) share an R2-R1-R2 network of 19 + 2 + 19 rhigh units, which sets their differential gain to exactly 20. A unity-gain difference amplifier (A3 with a matched quad of 1 MOhm rhigh legs) subtracts their outputs and adds the reference. One mirror tree copies the 200 nA reference into each op-amp and turns the channel off when pd is high.
+Two non-inverting buffers (A1, A2) share an R2-R1-R2 network of 19 + 2 + 19 rhigh units, which sets their differential gain to exactly 20. A unity-gain difference amplifier (A3 with a matched quad of 1 MOhm rhigh legs) subtracts their outputs and adds the reference. One mirror tree copies the 200 nA reference into each op-amp at 0.84 of its value (167 nA) and turns the channel off when pd is high.
 
 ```
             +------+ outp                          +-----------+
@@ -19,7 +19,7 @@ Two non-inverting buffers (A1, A2) share an R2-R1-R2 network of 19 + 2 + 19 rhig
  inn ------>| A2 + |-----+------------------------>| nin       |
             +------+ outn                          +-----------+
 
- iref, pd ---> bias tree ---> 200 nA to each of A1, A2, A3
+ iref, pd ---> bias tree ---> 167 nA to each of A1, A2, A3
 ```
 
 Every op-amp is the same two-stage Miller cell: a PMOS input pair on an NMOS self-cascoded mirror, an NMOS common-source second stage with a PMOS current-source load, and an rppd nulling resistor of 187 kOhm in series with a 4 pF cap_cmim. The difference amplifier (A3 with its quad) is drawn and extracted, and the other blocks are simulated from their schematics. The cells are listed below.
@@ -43,45 +43,45 @@ The table below gives every row of the specification and the project's own rows 
 
 | Row | Limit | Result | Worst at | Bench | View |
 |---|---|---|---|---|---|
-| Gain at 10 Hz | 25.6 to 26.4 dB | 25.90 dB (25.90 to 25.98) | fast | ac | A3 extracted |
-| Bandwidth into 2 pF | at least 5 kHz | 16.3 kHz | fast | ac | A3 extracted |
-| Phase margin, inp buffer | at least 55 deg | 70.1 deg | slow | stability | A3 extracted |
-| Phase margin, inn buffer | at least 55 deg | 70.6 deg | slow | stability | A3 extracted |
-| Phase margin, difference amplifier | at least 55 deg | 67.2 deg | fast | stability | A3 extracted |
-| Phase margin, difference amplifier alone | at least 55 deg | 68.0 deg | fast | diffamp_loop | extracted |
-| CMRR at 100 Hz, 30 samples a corner | at least 65 dB | 73.8 dB | fast, sample 9 | cmrr | A3 extracted |
-| Offset sigma, 30 samples | at most 1.5 mV | 0.49 mV | tt | offset | A3 extracted |
-| Power | at most 12 uW | 9.65 uW | tt | power | A3 extracted |
-| Noise at 1 kHz | at most 300 nV/rtHz | 196 nV/rtHz | tt | noise | A3 extracted |
-| Full-scale sweep gain, typical | 25.6 to 26.4 dB | 25.96 dB | tt | function | A3 extracted |
-| Full-scale sweep gain | 25.6 to 26.4 dB | 25.89 dB | fast | function | A3 extracted |
-| Start-up after pd release | at most 500 us | 61.0 us | fast | startup | A3 extracted |
-| Model gain against transistors | at most 0.2 dB | 0.0007 dB | fast | model | model and A3 extracted |
-| Noise, stretch | at most 150 nV/rtHz | 196 nV/rtHz, missed | tt | noise | A3 extracted |
-| CMRR, stretch | at least 80 dB | 73.8 dB, missed | fast | cmrr | A3 extracted |
+| Gain at 10 Hz | 25.6 to 26.4 dB | 25.89 dB (25.89 to 25.97) | fast | ac | A3 extracted |
+| Bandwidth into 2 pF | at least 5 kHz | 13.6 kHz | fast | ac | A3 extracted |
+| Phase margin, inp buffer | at least 55 deg | 69.1 deg | fast | stability | A3 extracted |
+| Phase margin, inn buffer | at least 55 deg | 69.6 deg | fast | stability | A3 extracted |
+| Phase margin, difference amplifier | at least 55 deg | 64.1 deg | fast | stability | A3 extracted |
+| Phase margin, difference amplifier alone | at least 55 deg | 65.1 deg | fast | diffamp_loop | extracted |
+| CMRR at 100 Hz, 30 samples a corner | at least 65 dB | 73.7 dB | fast, sample 9 | cmrr | A3 extracted |
+| Offset sigma, 30 samples | at most 1.5 mV | 0.50 mV | tt | offset | A3 extracted |
+| Power | at most 12 uW | 8.12 uW | tt | power | A3 extracted |
+| Noise at 1 kHz | at most 300 nV/rtHz | 200 nV/rtHz | tt | noise | A3 extracted |
+| Full-scale sweep gain, typical | 25.6 to 26.4 dB | 25.95 dB | tt | function | A3 extracted |
+| Full-scale sweep gain | 25.6 to 26.4 dB | 25.88 dB | fast | function | A3 extracted |
+| Start-up after pd release | at most 500 us | 72.5 us | fast | startup | A3 extracted |
+| Model gain against transistors | at most 0.2 dB | 0.0009 dB | fast | model | model and A3 extracted |
+| Noise, stretch | at most 150 nV/rtHz | 200 nV/rtHz, missed | tt | noise | A3 extracted |
+| CMRR, stretch | at least 80 dB | 73.7 dB, missed | fast | cmrr | A3 extracted |
 
 The own rows guard the design aims and the cases in which a broken channel would meet the rows above. They come from the same run of the channel.
 
 | Own row | Limit | Result | Worst at | Bench |
 |---|---|---|---|---|
-| Signed gain at each full-scale end | 19.06 to 20.89 | 19.63 and 19.80 | fast | function |
-| Settled output at each end after release | 19.06 to 20.89 | 19.63 and 19.80 | fast | startup |
-| Current with pd high | at most 50 nA | 18.7 nA | fast | startup |
-| Saturation margin | at least 20 mV | 27.4 mV | fast | ac |
-| Saturation margin, 30 samples | at least 0 mV | 23.2 mV | fast, sample 24 | ac |
-| Gain at 3 sigma, 30 samples a corner | 25.6 to 26.4 dB | 25.765 to 26.113 dB | fast | ac |
+| Signed gain at each full-scale end | 19.06 to 20.89 | 19.58 and 19.77 | fast | function |
+| Settled output at each end after release | 19.06 to 20.89 | 19.58 and 19.77 | fast | startup |
+| Current with pd high | at most 50 nA | 16.1 nA | fast | startup |
+| Saturation margin | at least 20 mV | 32.6 mV | fast | ac |
+| Saturation margin, 30 samples | at least 0 mV | 27.9 mV | fast, sample 24 | ac |
+| Gain at 3 sigma, 30 samples a corner | 25.6 to 26.4 dB | 25.751 to 26.110 dB | fast | ac |
 | First-stage output | at least 0.2 V | 0.344 V | fast | ac |
-| Loaded open-loop gain, buffers | at least 66 dB | 61.9 dB, missed | fast | ac |
-| Loaded open-loop gain, difference amplifier | at least 66 dB | 68.7 dB | fast | ac |
-| Lowest unity-gain frequency | at least 200 kHz | 304 kHz | fast | ac |
+| Loaded open-loop gain, buffers | at least 66 dB | 60.9 dB, missed | fast | ac |
+| Loaded open-loop gain, difference amplifier | at least 66 dB | 68.1 dB | fast | ac |
+| Lowest unity-gain frequency | at least 200 kHz | 244 kHz | fast | ac |
 | Thermal noise of R1, input-referred | at least 20 nV/rtHz | 38.1 nV/rtHz | tt | noise |
-| Noise of A1's Rz, input-referred | above 0.001 nV/rtHz | 0.13 nV/rtHz | tt | noise |
-| Model's own gain at 10 Hz | 25.6 to 26.4 dB | 25.90 dB (25.90 to 25.98) | fast | model |
+| Noise of A1's Rz, input-referred | above 0.001 nV/rtHz | 0.15 nV/rtHz | tt | noise |
+| Model's own gain at 10 Hz | 25.6 to 26.4 dB | 25.89 dB (25.89 to 25.97) | fast | model |
 | Failed checks of the model's full bridge sweep | 0 | 0 | every corner | model |
-| Lowest output over the bridge sweep, -20 to 85 C | at most 0.21 V | 0.071 V | fast | overdrive |
-| Highest output over the bridge sweep | at least 0.69 V | 1.074 V | fast | overdrive |
-| Largest fall of out between 0.5 C points | at most 1 mV | 0.027 mV | slow | overdrive |
-| Recovery from overdrive to 1 mV | at most 200 us | 65.8 us | fast | overdrive |
+| Lowest output over the bridge sweep, -20 to 85 C | at most 0.21 V | 0.075 V | fast | overdrive |
+| Highest output over the bridge sweep | at least 0.69 V | 1.057 V | fast | overdrive |
+| Largest fall of out between 0.5 C points | at most 1 mV | 0.032 mV | slow | overdrive |
+| Recovery from overdrive to 1 mV | at most 200 us | 77.8 us | fast | overdrive |
 
 The drawn block's own figures are listed below. Area and wiring capacitance come from the lvs and pex checks of `signoff run signoff/sabinamp_diffamp.toml`, and the kit rules from `make kit-rules` (tests/kit_rules.py on the built GDS).
 
