@@ -2,6 +2,9 @@
 sabinamp datasheet
 ==============================
 
+1. Description
+==============
+
 sabinamp is a three-op-amp instrumentation amplifier for IHP SG13G2 that
 reads an NTC thermistor bridge into a slow ADC. Two non-inverting buffers
 (A1, A2) share one R2-R1-R2 network of 19 + 2 + 19 rhigh units and drive a
@@ -11,15 +14,41 @@ into each op-amp at 0.84 of its value (167 nA) and turns the channel off
 when pd is high. The channel draws 8.12 uW from 1.2 V at the typical corner
 (full run).
 
+The block diagram is shown below. The buffers' outputs outp and outn drive
+the quad's pin and nin legs, and A3 adds ref. out is joined to the top of
+A3's feedback leg (fb) in the channel, and the drawn block keeps the two
+apart as pins.
+
+::
+
+               +------+ outp                          +-----------+
+    inp ------>| A1 + |-----+------------------------>| pin       |
+          +--->| A1 - |     R2 (19 units)             |   quad    |
+          |    +------+     |                         |  + A3     |--+---> out (2 pF)
+          +---------------- fbp                       |           |  |
+                            R1 (2 units)        ref ->| ref    fb |<-+
+          +---------------- fbn                       |           |
+          |    +------+     |                         |           |
+          +--->| A2 - |     R2 (19 units)             |           |
+    inn ------>| A2 + |-----+------------------------>| nin       |
+               +------+ outn                          +-----------+
+
+    iref, pd ---> bias tree ---> 167 nA to each of A1, A2, A3
+
+Each op-amp is one two-stage Miller cell: a PMOS input pair on an NMOS
+self-cascoded mirror, an NMOS common-source second stage with a PMOS
+current-source load, and an rppd nulling resistor of 187 kOhm in series
+with a 4 pF cap_cmim.
+
 Figures in this datasheet name the run that made them. "Full run" is
 ``signoff run signoff/sabinamp.toml`` as the test command runs it, with the
 difference amplifier as its extracted layout (capacitance only) and the
 other blocks as schematics with estimated wire loads. This view is called
 "A3 extracted". "Block run" is ``signoff run signoff/sabinamp_diffamp.toml``
 on the extracted difference amplifier alone. "Model" is the real-number
-model of section 5, run by the model bench at each corner.
+model of section 7, run by the model bench at each corner.
 
-1. Pins
+2. Pins
 =======
 
 The channel's pins are listed below.
@@ -35,16 +64,39 @@ iref       input      200 nA sourced into the pin from vdd
 pd         input      power-down, active high, full swing on vdd
 =========  =========  ====================================================
 
-2. Electrical characteristics
-=============================
+3. Operating conditions
+=======================
+
+The channel is specified under the conditions below. The figures of
+section 4 are taken under them, except the overdrive rows, which sweep the
+bridge from -20 to 85 C (-38.7 to +37.4 mV).
+
+==========================  ==============================================
+Condition                   Range
+==========================  ==============================================
+Supply vdd                  1.14 to 1.26 V, 1.20 V nominal
+Temperature                 -20 to 85 C
+Reference current iref      200 nA sourced into the pin, from a PMOS mirror
+ref                         0.45 V through 100 Ohm
+inp, inn                    common mode 0.40 V, differential ±12 mV full
+                            scale, from a bridge of 100 kOhm arms
+out load                    2 pF, the ADC's sampling capacitor
+pd                          0 V in operation, vdd in power-down
+==========================  ==============================================
 
 The corners are tt (1.20 V, 27 C), slow (ss, 1.14 V, -20 C, resistors and
 capacitors wcs) and fast (ff, 1.26 V, 85 C, bcs). Mismatch rows take 30
 samples with fixed seeds. The bench bridge is a quarter bridge of 100 kOhm
 arms with an NTC of B = 3450 K, excited with 0.1 V centred at 0.4 V, and out
-is loaded with 2 pF.
+is loaded with 2 pF. The crossings of supply, temperature and the passive
+corners are run outside CI and given in the sabinamp crossing runs.
 
-2.1 Specification rows
+4. Electrical characteristics
+=============================
+
+The figures below are taken at the corners and conditions of section 3.
+
+4.1 Specification rows
 ----------------------
 
 The specification's rows are listed below with the worst figure over the
@@ -161,7 +213,7 @@ Both stretch rows are missed. The noise is set by the flicker noise of the
 input pairs, and the chopped input stage of later work is meant to remove
 it. CMRR is above 80 dB in 73 of the 90 samples.
 
-2.2 Own rows
+4.2 Own rows
 ------------
 
 The project's own rows guard the design aims and the cases in which a broken
@@ -272,7 +324,7 @@ design notes (section 2) give four attempts and the analysis, and the row
 stays on the pending list with its best figure. The gain rows that it
 serves are met with 0.28 dB to spare.
 
-2.3 Drawn difference amplifier
+4.3 Drawn difference amplifier
 ------------------------------
 
 The drawn block's own figures come from the block run, and the kit rules
@@ -289,7 +341,7 @@ Largest N+ distance to a substrate tie (LU.b, 20 um)         14.6 um
 Wide-line spacing violations, Metal1 to Metal5, TopMetal2    0
 ===========================================================  ==================
 
-3. Typical curves
+5. Typical curves
 =================
 
 The curves are drawn by ``make plots`` (plots/draw.py), which runs the decks
@@ -322,10 +374,10 @@ are shown below.
 
 .. image:: plot_mismatch.png
 
-4. Behaviour outside normal operation
+6. Behaviour outside normal operation
 =====================================
 
-4.1 Overdrive and clipping
+6.1 Overdrive and clipping
 --------------------------
 
 The overdrive bench takes the channel through the bridge sweep from -20 to
@@ -347,7 +399,7 @@ Recovery from 85 C, to 1 mV               70.8 us     66.2 us     77.7 us
 At slow the clipped output falls by about 0.5 mV in all above 75 C. That
 happens above 1.1 V, outside the output span.
 
-4.2 Recorded runs
+6.2 Recorded runs
 -----------------
 
 The following runs are recorded and not judged. ``make records`` runs each
@@ -395,7 +447,7 @@ The output is not driven in power-down. It rests at 0.448 V at tt after
 0.114 V during a 100 us pulse in mid-sweep. The model holds out_pd_v, the
 former, and does not reproduce the fall during a short pulse.
 
-5. Real-number model
+7. Real-number model
 ====================
 
 model/sabinamp.sv is a SystemVerilog real-number model of the channel for
@@ -463,14 +515,14 @@ a signed gain between 19.06 and 20.89 at 12.5 and 38.5 C. It counts every
 failed check, and the own row model_sweep holds the count to 0 at each
 corner.
 
-6. Device sizing
+8. Device sizing
 ================
 
 The devices and the reason for each size are listed below. The op-amp is
 one cell used for A1, A2 and A3, and its operating points are those of A1
 at tt with the bridge balanced.
 
-6.1 Op-amp
+8.1 Op-amp
 ----------
 
 The op-amp's devices are listed below.
@@ -489,7 +541,7 @@ XRz                   rppd 0.5u x 360u                187 kOhm, zero near 300 kH
 XCc                   cap_cmim 51.6u x 51.6u          4.0 pF, GBW 375 kHz at tt
 ====================  ==============================  ============================================================
 
-6.2 Bias tree
+8.2 Bias tree
 -------------
 
 The bias tree's devices are listed below. Each of the three output legs
@@ -511,7 +563,7 @@ XMa1_1 to XMa3_3    nmos 1.7u/10u each              the reference's composite at
 XMpull_a1 to a3     pmos 0.3u/2u                    pull each ib line to vdd in power-down, 0.4 pA when off
 ==================  ==============================  ============================================================
 
-6.3 Resistor networks
+8.3 Resistor networks
 ---------------------
 
 The resistor networks are listed below. rhigh matches at 4.8 % um.
@@ -524,7 +576,7 @@ Quad                32 rhigh 1.3u x 112u and 2      8 units of 125 kOhm a leg gi
                     dummies
 ==================  ==============================  ============================================================
 
-7. Layout and area
+9. Layout and area
 ==================
 
 The difference amplifier (A3 with its quad) is drawn by
@@ -545,8 +597,8 @@ and A2 are taken at the same 11600 um2 each. The gain network's 40 units of
 the channel comes to about 54000 um2 (0.054 mm2). The estimate is not a
 drawn figure.
 
-8. What was not run
-===================
+10. What was not run
+====================
 
 The following were not run, or not run in full.
 
@@ -555,7 +607,7 @@ The following were not run, or not run in full.
 - The mismatch rows, the cmrr, offset, power and noise benches, the model
   bench and the overdrive bench were not run at the crossing corners
   (the sabinamp crossing runs list what was).
-- The recorded runs of section 4.2 and the typical curves of section 3 are
+- The recorded runs of section 6.2 and the typical curves of section 5 are
   outside CI and were run once each on the present design.
 - The diffamp_loop bench's source impedances, which stand in for A1 and A2,
   were fitted with the op-amps at 200 nA of bias and were not fitted again

@@ -94,7 +94,7 @@ The drawn block's own figures are listed below. Area and wiring capacitance come
 | Largest N+ distance to a substrate tie (LU.b, at most 20 um) | 14.6 um |
 | Wide-line spacing violations (Metal1 to Metal5, TopMetal2) | 0 |
 
-Every figure not met, and every part not built yet, is listed in `signoff/pending`, which the test command prints. The design choices and the failures met on the way are in doc/design_notes.rst, the reviews in doc/design_review.rst, and the runs at the crossings of the supply, temperature and passive corners in doc/crossings.rst.
+Every figure not met, every part not built yet, and every fault found in the sign-off command or the kit's decks (rows whose reason starts with 'tool:') is listed in `signoff/pending`, which the test command prints. The design choices and the failures met on the way are in doc/design_notes.rst, the reviews in doc/design_review.rst, and the runs at the crossings of the supply, temperature and passive corners in doc/crossings.rst.
 
 ## 3 Use
 
