@@ -221,103 +221,122 @@ channel could still meet the rows above. They come from the same full run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 16 18 12 20
+   :widths: 30 14 18 12 12 14
 
    * - Row
      - Limit
      - Worst
      - At
      - Bench
+     - View
    * - Signed gain at 12.5 C and at 38.5 C
      - 19.06 to 20.89
      - 19.58 and 19.77
      - fast
      - function
+     - A3 extracted
    * - Settled output after release at each end
      - 19.06 to 20.89
      - 19.58 and 19.77
      - fast
      - startup
+     - A3 extracted
    * - Current with pd high
      - at most 50 nA
      - 16.1 nA
      - fast
      - startup
+     - A3 extracted
    * - Saturation margin
      - at least 20 mV
      - 32.6 mV
      - fast
      - ac
+     - A3 extracted
    * - Saturation margin, 30 samples
      - at least 0 mV
      - 27.9 mV
      - fast, sample 24
      - ac
+     - A3 extracted
    * - Gain at 3 sigma, 30 samples a corner
      - 25.6 to 26.4 dB
      - 25.751 to 26.110 dB
      - fast
      - ac
+     - A3 extracted
    * - First-stage output
      - at least 0.2 V
      - 0.344 V
      - fast
      - ac
+     - A3 extracted
    * - Loaded open-loop gain, buffers
      - at least 66 dB
      - 60.9 dB, missed
      - fast
      - ac
+     - A3 extracted
    * - Loaded open-loop gain, difference amplifier
      - at least 66 dB
      - 68.1 dB
      - fast
      - ac
+     - A3 extracted
    * - Lowest unity-gain frequency
      - at least 200 kHz
      - 244 kHz
      - fast
      - ac
+     - A3 extracted
    * - Thermal noise of R1, input-referred
      - at least 20 nV/rtHz
      - 38.1 nV/rtHz
      - tt
      - noise
+     - A3 extracted
    * - Noise of A1's Rz, input-referred
      - above 0.001 nV/rtHz
      - 0.15 nV/rtHz
      - tt
      - noise
+     - A3 extracted
    * - Model's own gain at 10 Hz
      - 25.6 to 26.4 dB
      - 25.89 dB (25.89 to 25.97)
      - fast
+     - model
      - model
    * - Failed checks of the model's full bridge sweep
      - 0
      - 0
      - every corner
      - model
+     - model
    * - Lowest output over the bridge sweep
      - at most 0.21 V
      - 0.075 V
      - fast
      - overdrive
+     - A3 extracted
    * - Highest output over the bridge sweep
      - at least 0.69 V
      - 1.057 V
      - fast
      - overdrive
+     - A3 extracted
    * - Largest fall of out between 0.5 C points
      - at most 1 mV
      - 0.032 mV
      - slow
      - overdrive
+     - A3 extracted
    * - Recovery from overdrive to 1 mV
      - at most 200 us
      - 77.8 us
      - fast
      - overdrive
+     - A3 extracted
 
 The buffers' loaded open-loop gain misses its 66 dB aim at fast. The
 design notes (section 2) give four attempts and the analysis, and the row
@@ -347,7 +366,8 @@ Wide-line spacing violations, Metal1 to Metal5, TopMetal2    0
 The curves are drawn by ``make plots`` (plots/draw.py), which runs the decks
 in plots/ and the mismatch benches with ``signoff sim`` and writes the PNG
 files below. Each plot names its run in small type. Plots are drawn outside
-CI.
+CI. The transistor curves are A3 extracted, and the model's curve is the
+model.
 
 The differential gain and phase at the three corners are shown below. The
 gain at 10 Hz reads 25.95, 25.97 and 25.89 dB at tt, slow and fast.
@@ -384,7 +404,8 @@ The overdrive bench takes the channel through the bridge sweep from -20 to
 85 C, where the bridge gives -38.7 to +37.4 mV, and then steps the NTC from
 each end back to 25 C. The output clips without folding back, and settles
 to 1 mV within 78 us. The figures by corner are listed below
-(``signoff sim signoff/sabinamp.toml overdrive --corner C``).
+(``signoff sim signoff/sabinamp.toml overdrive --corner C``, A3
+extracted).
 
 ========================================  ==========  ==========  ==========
 Figure                                    tt          slow        fast
@@ -405,7 +426,7 @@ happens above 1.1 V, outside the output span.
 The following runs are recorded and not judged. ``make records`` runs each
 deck of benches/records/ at tt, slow and fast with ``signoff sim
 records/sabinamp.toml BENCH --corner C --samples 0``, and the figures below
-are from that run.
+are from that run, A3 extracted.
 
 =======================================================  =========  =========  =========
 Figure                                                   tt         slow       fast
@@ -473,7 +494,7 @@ equals the transistors'. The noise is white at the channel's own density at
 1 kHz, with the bridge arms' thermal noise taken out, so the model
 understates the flicker noise below 1 kHz. The parameters at each corner are
 listed below (``signoff sim signoff/sabinamp.toml model --corner C``, which
-the full run repeats).
+the full run repeats). The block decks simulate A3 extracted.
 
 ===================  =====================================  ==========  ==========  ==========
 Parameter            Source deck                            tt          slow        fast
@@ -496,7 +517,8 @@ out_pd_v             dynamics                               0.448 V     0.450 V 
 wake_us              dynamics, worse of two ends            65.0 us     62.2 us     72.5 us
 ===================  =====================================  ==========  ==========  ==========
 
-The model's gain against the channel's at 10 Hz is given below.
+The model's gain against the channel's at 10 Hz is given below, both from
+the model bench in the full run, the channel A3 extracted.
 
 ==========  ==============  ==============  ==============
 Corner      Model           Channel         Difference
@@ -520,7 +542,10 @@ corner.
 
 The devices and the reason for each size are listed below. The op-amp is
 one cell used for A1, A2 and A3, and its operating points are those of A1
-at tt with the bridge balanced.
+at tt with the bridge balanced. They come from an operating-point dump of
+the channel made with ``signoff sim`` on a scratch copy that adds one
+bench for it; A1 is a schematic in that run, and the bench is not part of
+the project.
 
 8.1 Op-amp
 ----------

@@ -384,6 +384,19 @@ was already missed and stays on the pending list, and 4 nV/rtHz more
 noise, for a channel inside the plan's power budget. Every row of the
 specification is still met, with 0.28 dB to spare on the gain rows. The
 drawn difference amplifier was redrawn with the narrower XMcs, and its
-block run passes DRC and LVS. Its loop bench (diffamp_loop) now biases the
-block at the channel's 167 nA and reads pm_diffamp of 65.1 degrees at fast
-(block run); its source impedances are those fitted before the change.
+block run passes DRC and LVS.
+
+Two failures were met on the way.
+
+- The first full run after the change stopped in its faults check: the
+  planted faults rz_tenth and pd_ignored are patches whose context lines
+  carry the device comments, and the new operating points in those
+  comments no longer matched, so rz_tenth did not apply (pd_ignored
+  applied only with fuzz). Both patches were made again against the
+  present files, and the next full run caught all four faults.
+- The loop bench of the drawn block alone (diffamp_loop) still sank
+  200 nA from the block's ibias pin, while the channel now gives each
+  op-amp 167 nA, so it judged the block at a bias that the channel never
+  gives it. It now sinks 167 nA and reads pm_diffamp of 65.1 degrees at
+  fast (block run), against 64.1 degrees for A3 in the channel. Its source
+  impedances are those fitted before the change and were not fitted again.

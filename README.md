@@ -60,28 +60,28 @@ The table below gives every row of the specification and the project's own rows 
 | Noise, stretch | at most 150 nV/rtHz | 200 nV/rtHz, missed | tt | noise | A3 extracted |
 | CMRR, stretch | at least 80 dB | 73.7 dB, missed | fast | cmrr | A3 extracted |
 
-The own rows guard the design aims and the cases in which a broken channel would meet the rows above. They come from the same run of the channel.
+The own rows guard the design aims and the cases in which a broken channel would meet the rows above. They come from the same run of the channel. The model's rows judge the real-number model, whose parameters come from block decks with A3 extracted.
 
-| Own row | Limit | Result | Worst at | Bench |
-|---|---|---|---|---|
-| Signed gain at each full-scale end | 19.06 to 20.89 | 19.58 and 19.77 | fast | function |
-| Settled output at each end after release | 19.06 to 20.89 | 19.58 and 19.77 | fast | startup |
-| Current with pd high | at most 50 nA | 16.1 nA | fast | startup |
-| Saturation margin | at least 20 mV | 32.6 mV | fast | ac |
-| Saturation margin, 30 samples | at least 0 mV | 27.9 mV | fast, sample 24 | ac |
-| Gain at 3 sigma, 30 samples a corner | 25.6 to 26.4 dB | 25.751 to 26.110 dB | fast | ac |
-| First-stage output | at least 0.2 V | 0.344 V | fast | ac |
-| Loaded open-loop gain, buffers | at least 66 dB | 60.9 dB, missed | fast | ac |
-| Loaded open-loop gain, difference amplifier | at least 66 dB | 68.1 dB | fast | ac |
-| Lowest unity-gain frequency | at least 200 kHz | 244 kHz | fast | ac |
-| Thermal noise of R1, input-referred | at least 20 nV/rtHz | 38.1 nV/rtHz | tt | noise |
-| Noise of A1's Rz, input-referred | above 0.001 nV/rtHz | 0.15 nV/rtHz | tt | noise |
-| Model's own gain at 10 Hz | 25.6 to 26.4 dB | 25.89 dB (25.89 to 25.97) | fast | model |
-| Failed checks of the model's full bridge sweep | 0 | 0 | every corner | model |
-| Lowest output over the bridge sweep, -20 to 85 C | at most 0.21 V | 0.075 V | fast | overdrive |
-| Highest output over the bridge sweep | at least 0.69 V | 1.057 V | fast | overdrive |
-| Largest fall of out between 0.5 C points | at most 1 mV | 0.032 mV | slow | overdrive |
-| Recovery from overdrive to 1 mV | at most 200 us | 77.8 us | fast | overdrive |
+| Own row | Limit | Result | Worst at | Bench | View |
+|---|---|---|---|---|---|
+| Signed gain at each full-scale end | 19.06 to 20.89 | 19.58 and 19.77 | fast | function | A3 extracted |
+| Settled output at each end after release | 19.06 to 20.89 | 19.58 and 19.77 | fast | startup | A3 extracted |
+| Current with pd high | at most 50 nA | 16.1 nA | fast | startup | A3 extracted |
+| Saturation margin | at least 20 mV | 32.6 mV | fast | ac | A3 extracted |
+| Saturation margin, 30 samples | at least 0 mV | 27.9 mV | fast, sample 24 | ac | A3 extracted |
+| Gain at 3 sigma, 30 samples a corner | 25.6 to 26.4 dB | 25.751 to 26.110 dB | fast | ac | A3 extracted |
+| First-stage output | at least 0.2 V | 0.344 V | fast | ac | A3 extracted |
+| Loaded open-loop gain, buffers | at least 66 dB | 60.9 dB, missed | fast | ac | A3 extracted |
+| Loaded open-loop gain, difference amplifier | at least 66 dB | 68.1 dB | fast | ac | A3 extracted |
+| Lowest unity-gain frequency | at least 200 kHz | 244 kHz | fast | ac | A3 extracted |
+| Thermal noise of R1, input-referred | at least 20 nV/rtHz | 38.1 nV/rtHz | tt | noise | A3 extracted |
+| Noise of A1's Rz, input-referred | above 0.001 nV/rtHz | 0.15 nV/rtHz | tt | noise | A3 extracted |
+| Model's own gain at 10 Hz | 25.6 to 26.4 dB | 25.89 dB (25.89 to 25.97) | fast | model | model |
+| Failed checks of the model's full bridge sweep | 0 | 0 | every corner | model | model |
+| Lowest output over the bridge sweep, -20 to 85 C | at most 0.21 V | 0.075 V | fast | overdrive | A3 extracted |
+| Highest output over the bridge sweep | at least 0.69 V | 1.057 V | fast | overdrive | A3 extracted |
+| Largest fall of out between 0.5 C points | at most 1 mV | 0.032 mV | slow | overdrive | A3 extracted |
+| Recovery from overdrive to 1 mV | at most 200 us | 77.8 us | fast | overdrive | A3 extracted |
 
 The drawn block's own figures are listed below. Area and wiring capacitance come from the lvs and pex checks of `signoff run signoff/sabinamp_diffamp.toml`, and the kit rules from `make kit-rules` (tests/kit_rules.py on the built GDS).
 
