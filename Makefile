@@ -10,7 +10,8 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac stability cmrr offset power noise function startup overdrive model
 
-.PHONY: sim pair-noise crossings records plots layout layout-picture test unit model-check kit-rules signoff
+.PHONY: sim pair-noise crossings records plots layout layout-picture test unit model-check kit-rules signoff \
+        logic chopclk-check
 
 # ----------------------------------------------------------------------------
 # Whole channel at typical
@@ -32,6 +33,41 @@ pair-noise:
 	      -e "s/^.param ngpair = .*/.param ngpair = $$3/" ../../benches/design/pair_noise.sp > pair_noise.sp; \
 	  PDK=ihp-sg13g2 ngspice -b pair_noise.sp | sed -n '/^Index/,/^$$/p'; \
 	done
+
+# ----------------------------------------------------------------------------
+# Chopper clock logic, outside CI
+# ----------------------------------------------------------------------------
+# logic runs the stock OpenROAD flow into build/flow and writes the routed
+# gate netlist as kit cells. The netlist is committed, so chopclk-check runs
+# without the flow. Each corner is one transient of its own deck, and the
+# target fails when a figure is missing or a check in the deck fails.
+
+CHOPCLK_CORNERS  := "tt mos_tt 27 1.2" "slow mos_ss -20 1.14" "fast mos_ff 85 1.26"
+CHOPCLK_FIGURES  := 16
+
+logic:
+	flow/chopclk.sh
+	$(PYTHON) flow/gates_to_spice.py
+
+chopclk-check:
+	mkdir -p build/chopclk
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/chopclk/
+	@failed=0; \
+	for corner in $(CHOPCLK_CORNERS); do \
+	  set -- $$corner; \
+	  deck=build/chopclk/chopclk.$$1.sp; log=build/chopclk/chopclk.$$1.log; \
+	  sed -e "s/^.lib cornerMOSlv.lib mos_tt$$/.lib cornerMOSlv.lib $$2/" -e "s/^.temp 27$$/.temp $$3/" \
+	      -e "s/^.param vdd = 1.2$$/.param vdd = $$4/" -e "s|^.include spice/|.include $(CURDIR)/spice/|" \
+	      benches/design/chopclk.sp > $$deck; \
+	  grep -q "^.lib cornerMOSlv.lib $$2$$" $$deck && grep -q "^.temp $$3$$" $$deck && \
+	    grep -q "^.param vdd = $$4$$" $$deck || { echo "chopclk: corner edit failed for $$1"; failed=1; continue; }; \
+	  echo "---- chopclk $$1: $$2, $$3 C, $$4 V ----"; \
+	  (cd build/chopclk && PDK=ihp-sg13g2 ngspice -b chopclk.$$1.sp > chopclk.$$1.log 2>&1) || failed=1; \
+	  grep -E '^([a-z_0-9]+ = |check failed)' $$log || true; \
+	  test "$$(grep -cE '^[a-z_0-9]+ = [-+0-9.eE]+$$' $$log)" -eq $(CHOPCLK_FIGURES) || { echo "chopclk: figures missing at $$1"; failed=1; }; \
+	  grep -q '^chopclk_failures = 0$$' $$log || { echo "chopclk: checks failed at $$1"; failed=1; }; \
+	done; \
+	exit $$failed
 
 # ----------------------------------------------------------------------------
 # Crossings of the ranges, outside CI

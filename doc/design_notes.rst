@@ -400,3 +400,118 @@ Two failures were met on the way.
   gives it. It now sinks 167 nA and reads pm_diffamp of 65.1 degrees at
   fast (block run), against 64.1 degrees for A3 in the channel. Its source
   impedances are those fitted before the change and were not fitted again.
+
+14. Chopper clock logic
+=======================
+
+The clock logic (``rtl/sabinamp_chopclk.sv``) divides clk by four for the
+chopped mode. pd low and chop high together form the run signal, which
+enables the clock gate and releases the asynchronous reset of a two-flop
+synchroniser. The synchroniser's second flop holds the divider in reset, so
+ph first rises at the third gated clk edge with a full half period. The
+divider toggles a middle flop on every edge, and the phase flop
+(``sg13g2_dfrbp_1``) drives ph from Q and phb from Q_N through two
+``sg13g2_buf_2``. The sample flop takes the middle flop's state, so sample
+rises at the edge between the two clk cycles of each half period and falls
+at the next ph edge.
+
+``make logic`` runs the stock OpenROAD flow (``flow/chopclk.sh``, slow and
+fast Liberty, 600 ns period, 5 % derates) and writes the routed netlist
+``6_final.v`` as kit cells into ``spice/sabinamp_chopclk.spice``
+(``flow/gates_to_spice.py``). The routed result is listed below.
+
+=====================================  ==========================
+Figure                                 Routed result
+=====================================  ==========================
+Detailed-route violations              0
+Antenna violations                     0
+Worst setup slack, slow / fast         478.67 ns / 479.14 ns
+Worst hold slack, slow / fast          0.291 ns / 0.123 ns
+Cells, fill excluded                   16
+Cell area                              344.7 um2
+Die                                    95 x 95 um
+=====================================  ==========================
+
+``make chopclk-check`` simulates that netlist on the kit's cell transistors
+(``benches/design/chopclk.sp``, clk at 1.2 MHz through 1 kOhm with 10 ns
+edges, 15 fF on ph and on phb). It gives the following figures.
+
+=====================================  ==========  ==========  ==========
+Figure                                 tt          slow        fast
+=====================================  ==========  ==========  ==========
+fchop                                  300 kHz     300 kHz     300 kHz
+ph duty cycle                          50.00 %     50.00 %     50.00 %
+ph to phb edge skew                    0.013 ns    0.020 ns    0.010 ns
+sample rise from mid half period       -0.08 ns    -0.10 ns    -0.06 ns
+Start after chop rises                 1.68 clk    1.68 clk    1.68 clk
+ph fall after pd rises                 1.2 ns      2.0 ns      0.75 ns
+Current, pd high, clk running          3.2 nA      0.22 nA     168 nA
+Current, chop low, clk running         3.2 nA      0.25 nA     165 nA
+Current, chopped                       364 nA      303 nA      716 nA
+=====================================  ==========  ==========  ==========
+
+The outputs rest within 0.01 mV of their rails with pd high, with chop low,
+and after pd rises, with clk running. The deck's chop rises while clk is
+high, which is the case where the clock gate passes an early edge, and the
+first half period is still full.
+
+The failures met on the way are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The kit's latch clock gate (``sg13g2_lgcp_1``) alone drew 61 nA
+       from a 1.2 MHz clk with 10 ns edges while its enable was low (tt).
+     - Its clock input drives two inverters, which switch on every edge
+       and conduct through the slow edges.
+     - A static AND (``sg13g2_and2_1``) gates clk, with run on A and clk on
+       B, and clk has no other load. With run low its NMOS stack is open
+       (0.12 nA from a running clk). The AND can pass an early edge only
+       while run changes, which is when every flop enters or leaves reset,
+       and the synchroniser absorbs it.
+   * - The flow's power grid skipped the gate and the phase buffers.
+     - ``global_connect`` skips a cell marked do not touch.
+     - The flow connects the supplies before it marks those cells.
+   * - Clock tree synthesis stopped with ODB-0370.
+     - The phase flop was marked do not touch, so the tree could not
+       reach its clock pin.
+     - Only the gate and the two phase buffers are marked. The phase flop
+       has no other cell with Q_N that the flow may use.
+   * - The power grid stopped with PDN-0185.
+     - The stock TopMetal1 straps need a core about 54 um wide.
+     - The core is set to 60 x 60 um, at about 10 % utilisation.
+   * - Flops flipped at clk's falling edges in the transient, and with gear
+       integration the slow corner stopped with a timestep too small.
+     - Default tolerances and 5 ns steps, and gear's step control, on the
+       flops' internal nodes.
+     - The deck uses trapezoidal integration with reltol 1e-4, abstol 1e-13,
+       vntol 1e-7 and chgtol 1e-16 and a 2 ns step limit. On an earlier
+       version of the deck, gear with a 0.5 ns step limit gave the same
+       edges at tt in three times the run time.
+   * - The current with pd high read 7.8 nA at tt.
+     - Its averaging window held chop's falling edge, whose charge was
+       spread over the window.
+     - The window ends before the edge.
+
+Two points are still open.
+
+- With pd high the logic leaks 168 nA at fast (ff, 1.26 V, 85 C), against
+  the channel's 50 nA pd_current row, which the channel without the logic
+  meets at 19.0 nA (section 6). In an operating point with clk low, the
+  five flops leak 97 nA, the three clock tree buffers 31 nA and the phase
+  buffers 17 nA. Gating the clock cannot
+  remove leakage. Meeting the row needs a low-leakage supply switch ahead
+  of the logic, with outputs held by pd on the ungated supply, and that is
+  not built. The check of ``make chopclk-check`` fails at fast for this
+  reason.
+- The chopped mode draws 364 nA at tt (0.44 uW), against the plan's 0.2 uW
+  for the logic. The clock tree that the flow builds for five flops (three
+  buffers and one dummy load) is part of it.
+
+Icarus Verilog 13 does not compile the kit's cell models (``ifnone`` with
+an edge-sensitive path), so a simulation of the RTL needs stand-in models
+of ``sg13g2_and2_1``, ``sg13g2_buf_2`` and ``sg13g2_dfrbp_1``.

@@ -6,6 +6,7 @@ import re
 from pathlib import Path
 
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rhigh", "rppd", "cap_cmim"}
+KIT_CELL_PREFIX = "sg13g2_"
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 MOS_RANGE_UM = (0.13, 10.0)
 
@@ -102,6 +103,8 @@ def lint(cells, own_cells, wire_load_cells):
             if model in own_cells:
                 if "m" in params:
                     faults.append(f"{where}: m= on the project's own {model}")
+                continue
+            if model.startswith(KIT_CELL_PREFIX):
                 continue
             if model not in KIT_DEVICES:
                 faults.append(f"{where}: {model} is neither a kit device nor a cell")
