@@ -8,7 +8,7 @@ SHELL       := /bin/bash
 PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac stability cmrr offset power noise function startup overdrive model
+BENCHES := ac stability cmrr offset power noise function startup overdrive model iref_open
 
 .PHONY: sim pair-noise crossings records plots layout layout-picture test unit model-check kit-rules signoff
 
@@ -104,7 +104,7 @@ plots: layout
 # no rows, so a run fails the target when signoff stops on an error or the
 # bench prints no figures. The ngspice log of each run is kept beside it.
 
-RECORDS        := adc_reconnect pd_toggle supply_ramp iref_open
+RECORDS        := adc_reconnect pd_toggle supply_ramp iref_open_long
 RECORD_CORNERS := tt slow fast
 
 records: layout

@@ -17,6 +17,7 @@ xa1   inp fbp a1o ib_a1 vdd 0 sabinamp_opamp
 xa2   inn fbn a2o ib_a2 vdd 0 sabinamp_opamp
 xgain outp fbp fbn outn 0 sabinamp_gainnet
 xdiff outp outn ref out fb ib_a3 vdd 0 sabinamp_diffamp
+xmonitor iref pd out vdd 0 sabinamp_irefmonitor
 
 vprp a1o outp dc 0 ac 0
 iprp 0   outp dc 0 ac 0

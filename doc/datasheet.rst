@@ -11,8 +11,9 @@ reads an NTC thermistor bridge into a slow ADC. Two non-inverting buffers
 unity-gain difference amplifier (A3 with a quad of 1 MOhm rhigh legs), so
 that out = ref + 20 (inp - inn). One mirror tree copies the 200 nA reference
 into each op-amp at 0.84 of its value (167 nA) and turns the channel off
-when pd is high. The channel draws 8.12 uW from 1.2 V at the typical corner
-(full run).
+when pd is high. A monitor on the iref pin pulls out below the output span
+when the reference current is missing. The channel draws 8.12 uW from
+1.2 V at the typical corner (full run).
 
 The block diagram is shown below. The buffers' outputs outp and outn drive
 the quad's pin and nin legs, and A3 adds ref. out is joined to the top of
@@ -337,6 +338,16 @@ channel could still meet the rows above. They come from the same full run.
      - fast
      - overdrive
      - A3 extracted
+   * - Highest out from 500 us after release, iref removed
+     - at most 0.21 V
+     - 0.53 mV
+     - fast
+     - iref_open
+     - A3 extracted
+
+The row on a removed iref was added after the last full run. Its figure
+comes from ``signoff sim signoff/sabinamp.toml iref_open --corner
+tt,slow,fast`` (sabinamp design notes, section 14).
 
 The buffers' loaded open-loop gain misses its 66 dB aim at fast. The
 design notes (section 2) give four attempts and the analysis, and the row
@@ -438,8 +449,8 @@ pd pulse mid-sweep, lowest and highest out               0.115 V,   0.124 V,   0
                                                          0.692 V    0.693 V    0.691 V
 Supply ramp 0 to vdd in 10 us, settling to 1 mV          55.1 us    52.5 us    61.6 us
 Supply ramp, settled signed gain                         19.88      19.93      19.77
-iref open, supply current                                2.1 nA     0.34 nA    78 nA
-iref open, out                                           0.451 V    0.421 V    0.455 V
+iref open, supply current                                3.6 nA     0.44 nA    90 nA
+iref open, out                                           0.30 mV    0.32 mV    0.53 mV
 =======================================================  =========  =========  =========
 
 The arrangements are as follows.
@@ -454,14 +465,16 @@ The arrangements are as follows.
   pulse. Out stays between 0 V and vdd throughout.
 - Supply ramp. vdd rises from 0 V in 10 us with pd low, at balance and at
   38.5 C, from all nodes at 0 V.
-- iref open. The bench mirror is left off the iref pin, and out is averaged
-  over the last 0.5 s of a 2 s run, because the slow corner starts from a
-  transient operating point and settles slowly.
+- iref open (iref_open_long). The bench mirror is left off the iref pin,
+  and out is averaged over the last 0.5 s of a 2 s run, because the slow
+  corner starts from a transient operating point and settles slowly.
 
-Note that an open iref leaves out near 0.42 to 0.46 V whatever the bridge
-does, which the ADC reads as a balanced bridge near 25 C. The channel has
-no fault flag, so a system that needs to detect a lost reference must watch
-the iref pin or the supply current.
+With iref open, the iref monitor of section 8.4 pulls out to under 1 mV
+whatever the bridge does, so the ADC reads a value below the span and not
+a temperature. The own row iref_open holds out below 0.21 V from 500 us
+after release with the source removed. The iref_open rows above are from
+``signoff sim records/sabinamp.toml iref_open_long --corner C --samples 0``
+with the monitor in place, and the other rows are from the run before it.
 
 The output is not driven in power-down. It rests at 0.448 V at tt after
 200 us of power-down from start-up (model bench), but falls as low as
@@ -601,6 +614,24 @@ Quad                32 rhigh 1.3u x 112u and 2      8 units of 125 kOhm a leg gi
                     dummies
 ==================  ==============================  ============================================================
 
+8.4 iref monitor
+----------------
+
+The iref monitor's devices are listed below. Its trip point is 0.344,
+0.382 and 0.266 V on the pin at tt, slow and fast (sabinamp design notes,
+section 14).
+
+==================  ==============================  ============================================================
+Device              Size                            Reason
+==================  ==============================  ============================================================
+XMswitch            pmos 0.15u/1u                   opens the pull-up in power-down, whatever the pin does
+XMstarve            nmos 0.15u/10u                  diode that starves the pull-up, an NMOS so that power-down has an operating point
+XMpullup_1, 2       pmos 0.15u/10u each             gated by the pin, 0.34 nA with 200 nA of iref, 17 nA at fast
+XMsense_1, 2        nmos 0.15u/0.13u each           gated by the pin, shortest and stacked for the highest trip point
+XMreset             nmos 0.15u/0.13u                holds flag low in power-down
+XMdrain             nmos 0.15u/0.13u                pulls out below the span once flagged, 0.3 nA of leakage at fast
+==================  ==============================  ============================================================
+
 9. Layout and area
 ==================
 
@@ -618,7 +649,8 @@ block as follows. The op-amp with its MIM takes about 94.5 um by 122.3 um
 (11600 um2) of the drawn block, and the quad about 6400 um2 of rhigh. A1
 and A2 are taken at the same 11600 um2 each. The gain network's 40 units of
 1.4u x 47u at the quad's pitch take about 3400 um2, and the bias tree's
-23 devices about 1000 um2. With 15 % more for the wiring between blocks,
+23 devices about 1000 um2, and the iref monitor's eight small devices
+under 100 um2. With 15 % more for the wiring between blocks,
 the channel comes to about 54000 um2 (0.054 mm2). The estimate is not a
 drawn figure.
 
@@ -633,7 +665,12 @@ The following were not run, or not run in full.
   bench and the overdrive bench were not run at the crossing corners
   (the sabinamp crossing runs list what was).
 - The recorded runs of section 6.2 and the typical curves of section 5 are
-  outside CI and were run once each on the present design.
+  outside CI and were run once each, before the iref monitor was added,
+  except the open iref record.
+- The full run was not repeated after the iref monitor was added. The
+  normal rows were run with ``signoff sim`` at the three corners without
+  samples, and the figures that moved (power and pd current at fast) are
+  in the sabinamp design notes, section 14.
 - The diffamp_loop bench's source impedances, which stand in for A1 and A2,
   were fitted with the op-amps at 200 nA of bias and were not fitted again
   after the power change; the bench biases the block at 167 nA.

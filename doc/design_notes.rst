@@ -400,3 +400,106 @@ Two failures were met on the way.
   gives it. It now sinks 167 nA and reads pm_diffamp of 65.1 degrees at
   fast (block run), against 64.1 degrees for A3 in the channel. Its source
   impedances are those fitted before the change and were not fitted again.
+
+14. Open iref
+=============
+
+With the iref pin open and pd low, no current reaches the mirror tree and
+every op-amp is off. out then rests near ref through the quad and the gain
+network, and the iref_open bench read 0.449 V at tt, 0.450 V at slow and
+0.456 V at fast on a scratch copy without the fix. The ADC takes that for a
+balanced bridge near 25 C, so a lost reference passed as a valid reading.
+
+The fix is the cell sabinamp_irefmonitor, which watches the pin and pulls
+out below the span. Two long PMOS in series, gated by the pin and starved
+by an NMOS diode, pull flag up against a stack of two short NMOS that are
+also gated by the pin. While iref flows, the pin sits at 0.53 to 0.79 V,
+the NMOS stack holds flag at vss and the pull-up carries almost nothing.
+Once the pin falls below the trip point, flag rises and XMdrain pulls out
+to under 1 mV. The monitor takes only gate current from the pin, so the
+bias is unchanged, and pd turns the pull-up off and holds flag low. The
+short NMOS have the kit's highest threshold, which keeps the trip point
+above the level of an open pin at slow. The figures at each corner are
+listed below.
+
+====================================  =============  =============  =============
+Figure                                tt             slow           fast
+====================================  =============  =============  =============
+Pin with 200 nA flowing               0.663 V        0.787 V        0.530 V
+Lowest pin in a normal start-up       0.530 V        0.646 V        0.428 V
+Trip point                            0.344 V        0.382 V        0.266 V
+Trip point sigma, 30 samples          16 mV          14 mV          18 mV
+iref that holds the pin at the trip   2.0 nA         0.32 nA        3.6 nA
+Open pin 1 ms after release           0.229 V        0.280 V        0.167 V
+Monitor current, iref flowing         0.34 nA        0.002 nA       17 nA
+====================================  =============  =============  =============
+
+The trip point is the pin voltage at which XMdrain sinks 100 nA from out
+held at 0.45 V, from a DC sweep of the monitor alone, and its sigma comes
+from the same sweep with the kit's mismatch models (scratch decks). The pin
+figures, the start-up dip and the iref at the trip come from the channel
+with the bench fixture (scratch decks), and the open pin from the
+iref_open bench. The trip point lies 0.16 V or more below the lowest pin of
+a start-up and 0.10 V or more above the open pin at every corner, which is
+at least five sigma of its mismatch.
+
+The own row iref_open holds the highest out from 500 us after release to
+0.21 V. The bench opens the pin with a bench switch on the pd edge, so the
+pin floats from vdd, as a source lost in power-down would leave it. An open
+pin in power-down has no operating point at slow. ``signoff sim
+signoff/sabinamp.toml iref_open --corner tt,slow,fast`` gives the figures
+below.
+
+====================================  =============  =============  =============
+Figure                                tt             slow           fast
+====================================  =============  =============  =============
+Highest out from 500 us on            0.30 mV        0.32 mV        0.53 mV
+Release to out below the span         1.0 us         2.6 us         0.8 us
+====================================  =============  =============  =============
+
+Two other cases were run on scratch decks at 38.5 C. With the source lost
+after 250 us of normal operation, out left the span 2.5, 10.4 and 1.1 us
+later at tt, slow and fast. With 1 pF on the open pin, out left the span
+23, 125 and 13 us after release. The recorded 2 s run (iref_open_long,
+formerly iref_open) holds out at 0.30, 0.32 and 0.53 mV to its end. The
+planted fault monitor_off ties XMdrain's gate to vss, and the row then reads
+0.450 to 0.453 V (``signoff sim`` of the iref_open bench on a patched
+scratch copy).
+
+The first cut starved the pull-up with a PMOS diode. The startup bench then
+read 65.7 nA with pd high at slow, against the own row's 50 nA. The diode's
+node carries no current in power-down, so the operating point failed at
+slow, and ngspice's transient fallback left the op-amps' second stages
+partly on for the whole power-down. An NMOS diode in its place converges at
+every corner and bridge setting.
+
+The normal rows before and after the monitor are listed below, each the
+worst corner, from ``signoff sim signoff/sabinamp.toml ac stability power
+startup function --corner tt,slow,fast --samples 0`` and ``signoff sim
+signoff/sabinamp.toml noise offset --corner tt --samples 0``. Power at
+fast rises by the monitor's 17 nA, and the pd current by XMdrain's
+leakage. The overdrive and model benches (``signoff sim
+signoff/sabinamp.toml overdrive model --corner tt,slow,fast --samples 0``)
+read as before at the precision of the results tables, except the model's
+power-down level at fast, which falls from the full run's 0.421 V to
+0.420 V with the same leakage. The rows with samples and the full run were not repeated.
+
+==========================================  ==============  ==============
+Figure                                      Before          After
+==========================================  ==============  ==============
+Gain at 10 Hz, fast                         25.887 dB       25.887 dB
+Bandwidth, fast                             13.645 kHz      13.645 kHz
+Phase margin, inp buffer, fast              69.09 deg       69.09 deg
+Phase margin, inn buffer, fast              69.62 deg       69.62 deg
+Phase margin, difference amplifier, fast    64.08 deg       64.08 deg
+Power, tt                                   8.117 uW        8.118 uW
+Power, fast                                 8.680 uW        8.702 uW
+Noise at 1 kHz, tt                          200.1 nV/rtHz   200.1 nV/rtHz
+Systematic offset, tt                       20.9 uV         20.9 uV
+Full-scale sweep gain, fast                 25.880 dB       25.880 dB
+Start-up, fast                              72.54 us        72.53 us
+Current with pd high, fast                  16.06 nA        16.39 nA
+Saturation margin, fast                     32.58 mV        32.56 mV
+A2 loaded open-loop gain, fast              60.93 dB        60.93 dB
+Lowest unity-gain frequency, fast           244.3 kHz       244.3 kHz
+==========================================  ==============  ==============

@@ -17,6 +17,9 @@ xgain outp fbp fbn outn vss sabinamp_gainnet
 * difference amplifier, out joined to fb
 xdiff outp outn ref out out ib_a3 vdd vss sabinamp_diffamp
 
+* open-iref monitor on out
+xmonitor iref pd out vdd vss sabinamp_irefmonitor
+
 * wire loads
 cw_outp  outp  vss 40f
 cw_outn  outn  vss 40f

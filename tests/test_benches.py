@@ -260,3 +260,28 @@ def test_supply_ramp_fails_when_out_has_not_settled(tmp_path):
     figures, output = run("records/supply_ramp", "standin_clipping.spice", tmp_path, edits)
     assert "settle_us" not in figures
     assert "error" in output.lower()
+
+
+# iref removed at release
+
+def test_iref_open_reads_a_channel_that_ignores_iref(tmp_path):
+    figures, output = run("iref_open", "standin_gain.spice", tmp_path)
+    assert figures["iref_open_out_v"] == pytest.approx(0.45 + 20 * bridge_input(38.5),
+                                                       abs=1e-3), output
+    assert figures["iref_open_leave_us"] == pytest.approx(999.5, abs=0.1), output
+
+
+def test_iref_open_times_the_fall_of_out(tmp_path):
+    figures, output = run("iref_open", "standin_monitor.spice", tmp_path)
+    # the switch opens 0.04 us after release, the pin falls to 0.3 V in
+    # 3.3 us ln(0.66/0.3), and out falls from 0.45 V past 0.21 V in
+    # 20 us ln(0.35/0.11)
+    leave_us = 0.04 + 3.3 * math.log(0.66 / 0.3) + 20 * math.log(0.35 / 0.11)
+    assert figures["iref_open_leave_us"] == pytest.approx(leave_us, abs=1.0), output
+    assert figures["iref_open_out_v"] == pytest.approx(0.1, abs=1e-3), output
+
+
+def test_iref_open_fails_on_a_garbled_channel(tmp_path):
+    figures, output = run("iref_open", "standin_garbled.spice", tmp_path)
+    assert "iref_open_out_v" not in figures
+    assert "error" in output.lower()

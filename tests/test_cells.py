@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 CELL_FILES = sorted((ROOT / "spice").glob("*.spice"))
 CHANNEL_CELLS = {"sabinamp", "sabinamp_opamp", "sabinamp_bias", "sabinamp_gainnet",
-                 "sabinamp_quad", "sabinamp_diffamp"}
+                 "sabinamp_quad", "sabinamp_diffamp", "sabinamp_irefmonitor"}
 WIRE_LOAD_CELLS = {"sabinamp", "sabinamp_diffamp"}
 
 

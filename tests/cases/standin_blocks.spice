@@ -4,7 +4,7 @@
 * Each op-amp is an open-loop gain of aol behind 1 kOhm and 1 nF (a pole at
 * 159 kHz), clamped between clamp_low and clamp_high, and rests at 0.3 V
 * while its ibias line is high. The gain network is ideal 46 kOhm units and
-* the quad ideal 1 MOhm legs.
+* the quad ideal 1 MOhm legs. The iref monitor draws nothing and never acts.
 
 .param aol = 1000 clamp_low = 0.05 clamp_high = 1.15
 
@@ -34,3 +34,6 @@ rnin  inn  nmid 1meg
 rnfb  nmid fb   1meg
 xa3   pmid nmid out ibias vdd vss sabinamp_opamp
 .ends sabinamp_diffamp
+
+.subckt sabinamp_irefmonitor iref pd out vdd vss
+.ends sabinamp_irefmonitor

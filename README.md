@@ -4,7 +4,7 @@ sabinamp is a microwatt three-op-amp instrumentation amplifier IP for IHP SG13G2
 
 ## 1 Block diagram
 
-Two non-inverting buffers (A1, A2) share an R2-R1-R2 network of 19 + 2 + 19 rhigh units, which sets their differential gain to exactly 20. A unity-gain difference amplifier (A3 with a matched quad of 1 MOhm rhigh legs) subtracts their outputs and adds the reference. One mirror tree copies the 200 nA reference into each op-amp at 0.84 of its value (167 nA) and turns the channel off when pd is high.
+Two non-inverting buffers (A1, A2) share an R2-R1-R2 network of 19 + 2 + 19 rhigh units, which sets their differential gain to exactly 20. A unity-gain difference amplifier (A3 with a matched quad of 1 MOhm rhigh legs) subtracts their outputs and adds the reference. One mirror tree copies the 200 nA reference into each op-amp at 0.84 of its value (167 nA) and turns the channel off when pd is high. A monitor on the iref pin pulls out below the span when the reference current is missing, so that the ADC never reads a lost reference as a temperature.
 
 ```
             +------+ outp                          +-----------+
@@ -31,6 +31,7 @@ Every op-amp is the same two-stage Miller cell: a PMOS input pair on an NMOS sel
 | sabinamp_bias | spice/sabinamp_bias.spice | mirror tree with power-down |
 | sabinamp_gainnet | spice/sabinamp_gainnet.spice | R2-R1-R2, 46 kOhm rhigh units |
 | sabinamp_quad | spice/sabinamp_quad.spice | four 1 MOhm rhigh legs with dummies |
+| sabinamp_irefmonitor | spice/sabinamp_irefmonitor.spice | open-iref detector that pulls out low |
 | sabinamp_diffamp | spice/sabinamp_diffamp.spice, layout/sabinamp_diffamp.py | A3 and the quad, out and fb apart, drawn |
 
 The drawn difference amplifier is 157.5 um by 122.3 um (19269 um2). Its quad stands in one row of 32 units interleaved ABCD DCBA with a dummy at each end, A3's input pair is common-centroid with dummies, and the two sides of the composite mirror are interdigitated. `make layout` writes build/gds/sabinamp_diffamp.gds, and `make layout-picture` draws the picture below.
@@ -82,6 +83,9 @@ The own rows guard the design aims and the cases in which a broken channel would
 | Highest output over the bridge sweep | at least 0.69 V | 1.057 V | fast | overdrive | A3 extracted |
 | Largest fall of out between 0.5 C points | at most 1 mV | 0.032 mV | slow | overdrive | A3 extracted |
 | Recovery from overdrive to 1 mV | at most 200 us | 77.8 us | fast | overdrive | A3 extracted |
+| Highest out from 500 us after release, iref removed | at most 0.21 V | 0.53 mV | fast | iref_open | A3 extracted |
+
+The last row was added with the iref monitor, after the last full run, and its figure comes from `signoff sim signoff/sabinamp.toml iref_open --corner tt,slow,fast`. The rows without samples were rerun the same way with the monitor in place, and only the current with pd high moved at the precision shown (16.4 nA at fast). The rows with samples were not rerun. The sabinamp design notes, section 14, give the figures.
 
 The drawn block's own figures are listed below. Area and wiring capacitance come from the lvs and pex checks of `signoff run signoff/sabinamp_diffamp.toml`, and the kit rules from `make kit-rules` (tests/kit_rules.py on the built GDS).
 
