@@ -63,7 +63,9 @@ def parse(text, top=False):
             if len(words) < 2:
                 raise NetlistError("a .subckt without a name")
             current = words[1]
-            cells[current] = {"ports": words[2:], "elements": []}
+            cells[current] = {"ports": [w for w in words[2:] if "=" not in w],
+                              "params": dict(w.lower().split("=", 1) for w in words[2:] if "=" in w),
+                              "elements": []}
         elif head == ".ends":
             if current is None:
                 raise NetlistError(".ends without .subckt")
@@ -87,13 +89,35 @@ def parse(text, top=False):
     return cells
 
 
+def bound(params, cell_params):
+    """Element parameters with {name} taken from the cell's parameters."""
+    resolved = {}
+    for key, text in params.items():
+        match = re.fullmatch(r"\{(\w+)\}", text)
+        if match:
+            if match.group(1) not in cell_params:
+                raise NetlistError(f"no value for {text}")
+            text = cell_params[match.group(1)]
+        resolved[key] = text
+    return resolved
+
+
 def lint(cells, own_cells, wire_load_cells):
-    """Every fault found, as text: an empty list is a clean netlist."""
+    """Every fault found, as text: an empty list is a clean netlist.
+
+    A parametrised cell is checked with its defaults and with the parameters
+    of every instance of it.
+    """
     faults = []
-    for cell, body in cells.items():
-        if cell == TOP:
-            continue
+    uses = [(cell, body.get("params", {})) for cell, body in cells.items() if cell != TOP]
+    for body in cells.values():
         for name, nodes, model, params in body["elements"]:
+            if model in cells and cells[model].get("params") and params:
+                uses.append((model, {**cells[model]["params"], **params}))
+    for cell, cell_params in uses:
+        body = cells[cell]
+        for name, nodes, model, params in body["elements"]:
+            params = bound(params, cell_params)
             where = f"{cell}/{name}"
             if model is None:
                 if name[0].lower() == "c" and cell in wire_load_cells:
@@ -122,7 +146,7 @@ def lint(cells, own_cells, wire_load_cells):
                         faults.append(f"{where}: L {length_um:g} um outside the models")
                     if not low <= finger_um <= high:
                         faults.append(f"{where}: finger {finger_um:g} um outside the models")
-    return faults
+    return list(dict.fromkeys(faults))
 
 
 def read_cells(paths):

@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 CELL_FILES = sorted((ROOT / "spice").glob("*.spice"))
 CHANNEL_CELLS = {"sabinamp", "sabinamp_opamp", "sabinamp_bias", "sabinamp_gainnet",
-                 "sabinamp_quad", "sabinamp_diffamp", "sabinamp_irefmonitor", "sabinamp_chopclk"}
+                 "sabinamp_quad", "sabinamp_diffamp", "sabinamp_irefmonitor", "sabinamp_chopclk",
+                 "sabinamp_chopper", "sabinamp_opamp_chop"}
 WIRE_LOAD_CELLS = {"sabinamp", "sabinamp_diffamp"}
 
 
@@ -67,6 +68,7 @@ def test_stability_deck_wires_the_channel():
     ("ideal_resistor.spice", "ideal element"),
     ("wire_load_in_opamp.spice", "ideal element"),
     ("unknown_device.spice", "neither a kit device"),
+    ("param_short_instance.spice", "dut/XMsw: L 0.05 um outside"),
 ])
 def test_lint_finds_each_planted_case(case, fault):
     cells = parse((CASES / case).read_text())
@@ -79,7 +81,14 @@ def test_lint_passes_a_clean_case():
     assert lint(cells, CHANNEL_CELLS | {"dut"}, WIRE_LOAD_CELLS) == []
 
 
-@pytest.mark.parametrize("case", ["no_ends.spice", "bad_number.spice", "orphan_element.spice"])
+def test_lint_passes_the_good_instance_of_a_parametrised_cell():
+    cells = parse((CASES / "param_short_instance.spice").read_text())
+    faults = lint(cells, CHANNEL_CELLS | {"dut"}, WIRE_LOAD_CELLS)
+    assert faults == ["dut/XMsw: L 0.05 um outside the models"]
+
+
+@pytest.mark.parametrize("case", ["no_ends.spice", "bad_number.spice", "orphan_element.spice",
+                                  "param_unbound.spice"])
 def test_garbled_netlist_fails(case):
     with pytest.raises(NetlistError):
         cells = parse((CASES / case).read_text())

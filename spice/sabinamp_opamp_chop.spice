@@ -1,0 +1,45 @@
+* ----------------------------------------------------------------------------
+* sabinamp_opamp_chop.spice    chopped two-stage Miller op-amp, PMOS input
+* ----------------------------------------------------------------------------
+* Not yet in the channel. Operating points at tt, 27 C, 1.2 V, in A1 with
+* ph low and vcas held at 0.20 V.
+
+.subckt sabinamp_opamp_chop inp inn out ibias vcas ph phb vdd vss
+
+* bias diode and current sources
+XMbias  ibias  ibias  vdd   vdd  sg13_lv_pmos w=2u   l=10u ng=1 ; 167 nA, unit of the mirrors
+XMtail  tail   ibias  vdd   vdd  sg13_lv_pmos w=12u  l=10u ng=6 ; 6 units, 1.0 uA, half again the plain cell's for the white floor
+XMload  out    ibias  vdd   vdd  sg13_lv_pmos w=16u  l=10u ng=8 ; 8 units, 1.34 uA, as in sabinamp_opamp
+
+* input chopper and pair
+xch1    inp    inn    gatep  gaten  ph phb vdd vss sabinamp_chopper w=0.15u l=0.13u
+XMinp   drainp gatep  tail   tail   sg13_lv_pmos w=30u  l=3u  ng=4 ; as in sabinamp_opamp, vsd 161 mV
+XMinn   drainn gaten  tail   tail   sg13_lv_pmos w=30u  l=3u  ng=4
+
+* drain chopper and cascodes
+* The cascodes sit in the pair's well, so the pair and its cascode share one
+* NWell. 10u/1u keeps them in weak inversion, where 4 UT of vsd saturates them.
+xch2    drainp drainn casp   casn   ph phb vdd vss sabinamp_chopper w=1u l=0.5u
+XMcasp  first  vcas   casp   tail   sg13_lv_pmos w=10u  l=1u  ng=2 ; vsd 166 mV, 115 mV at ff 85 C
+XMcasn  mirror vcas   casn   tail   sg13_lv_pmos w=10u  l=1u  ng=2
+
+* mirror: fixed top devices, chopped triode stacks
+* The composite of sabinamp_opamp at half again its width, so the stack's
+* drop and the first-stage node stay where they were at 1.5 times the current.
+XMdiot  mirror mirror dio1   vss  sg13_lv_nmos w=60u  l=2u  ng=6
+XMoutt  first  mirror out1   vss  sg13_lv_nmos w=60u  l=2u  ng=6 ; vds 253 mV, 176 mV at ff 85 C
+xch3    dio1   out1   stacka stackb ph phb vdd vss sabinamp_chopper w=0.3u l=0.13u
+XMa1    stacka mirror a2     vss  sg13_lv_nmos w=9u   l=10u      ; 270 um2 a side for the mirror's offset
+XMa2    a2     mirror a3     vss  sg13_lv_nmos w=9u   l=10u
+XMa3    a3     mirror vss    vss  sg13_lv_nmos w=9u   l=10u
+XMb1    stackb mirror b2     vss  sg13_lv_nmos w=9u   l=10u
+XMb2    b2     mirror b3     vss  sg13_lv_nmos w=9u   l=10u
+XMb3    b3     mirror vss    vss  sg13_lv_nmos w=9u   l=10u
+
+* second stage, as in sabinamp_opamp
+XMcs    out    first  vss   vss  sg13_lv_nmos w=1.7u l=8u
+
+* compensation, as in sabinamp_opamp
+XRz     first  zc     vss   rppd w=0.5u l=360u
+XCc     zc     out    cap_cmim w=51.6u l=51.6u
+.ends sabinamp_opamp_chop
