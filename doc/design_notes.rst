@@ -618,3 +618,86 @@ Saturation margin, fast                     32.58 mV        32.56 mV
 A2 loaded open-loop gain, fast              60.93 dB        60.93 dB
 Lowest unity-gain frequency, fast           244.3 kHz       244.3 kHz
 ==========================================  ==============  ==============
+
+16. Chopped buffers, first cut
+==============================
+
+The chopped buffer ``sabinamp_opamp_chop`` and the chopper
+``sabinamp_chopper`` are designed but not yet in the channel. The channel
+that CI signs off still uses ``sabinamp_opamp`` for A1 and A2, and the
+chopped mode's rows stay on the pending list. The cell puts a PMOS cascode
+pair between the input pair and the mirror, CH1 on the pair's gates, CH2
+between the pair's drains and the cascodes' sources, and CH3 between the
+mirror's fixed top devices and its two triode stacks. The tail carries six
+units (1.0 uA) instead of four, and the mirror is half again as wide so
+that its stack drop and the first-stage node stay where they were.
+
+The figures below come from scratch runs of the channel with both buffers
+replaced by the chopped cell, ph held low, and vcas first from an ideal
+source and then from a replica leg in the bias tree. They were taken
+during design and are not figures of the signed-off channel.
+
+==============================================  ==========  ==========  ==========
+Figure, ph low                                  tt          slow        fast
+==============================================  ==========  ==========  ==========
+Loaded open-loop gain, weaker buffer, ideal     73.4 dB     75.2 dB     67.2 dB
+Gain at 10 Hz, ideal vcas                       25.99 dB    25.99 dB    25.95 dB
+Pair vsd, ideal vcas                            161 mV      152 mV      161 mV
+Cascode vsd, ideal vcas                         166 mV      201 mV      115 mV
+Phase margin, worse buffer, replica vcas        63.9 deg    62.7 deg    62.0 deg
+==============================================  ==========  ==========  ==========
+
+"Ideal" means vcas held at 0.20 V by a source, and the phase margins come
+from the stability bench with the replica leg whose PMOS diode sits in its
+own well.
+
+The loaded open-loop gain of 67.2 dB at fast is the fifth attempt at the
+aol_buffer row (66 dB), and the cascodes are what raise it: the first
+stage's output resistance is now set by the NMOS composite alone. At tt
+the channel drew 9.12 uW with the logic held in reset, and the static
+phase's .noise gave 193.9 nV/rtHz at 1 kHz, of which 159 nV/rtHz is the
+flicker of the chopped devices. Taking that flicker out and adding it back
+folded from the odd harmonics of a 200 kHz chopper gives an estimate of
+111 nV/rtHz. Both ph phases gave a signed buffer gain of 19.93 and a
+margin of 67.2 deg at tt.
+
+The work stopped at the following failures, each met in a scratch run at
+the corner named.
+
+* The cascode gate line. A replica leg (a copy of the second stage's
+  current density in three long NMOS, less one PMOS vsg at a thirtieth of
+  the cascodes' density) kept the cascodes at about 4 UT of vsd at every
+  corner. With the PMOS diode in a well of its own tied to its source,
+  ngspice found no operating point at the slow corner at either full-scale
+  end, and an ideal vcas at the same level converged. With the diode's
+  body on vdd the operating point converged, but vcas fell by about
+  0.1 V and the cascodes left saturation at fast (-22 mV of margin,
+  67.1 dB). No leg that converges and keeps both the pair and the
+  cascodes saturated at every corner has been found yet.
+* The clock logic at the slow corner. With the routed logic in the channel
+  as transistors, the operating point at ss, -20 C, 1.14 V failed with
+  the logic in reset, while the same channel with tie cells in place of the
+  logic converged. In reset, each ``sg13g2_dfrbpq_1`` holds two internal
+  nodes (net8 and net9) between transistors that are both off, so at
+  -20 C only leakage defines them. rshunt of 100 GOhm on every node
+  brought back some operating points and not others.
+* Chopped transients. Gear integration stopped with "timestep too small"
+  at flop edges. Trapezoidal integration with abstol 1e-14, vntol 1e-8,
+  chgtol 1e-17 and a 20 ns step limit ran both full-scale ends at tt and
+  fast, and failed at slow. A chopped microsecond cost 2.7 to 4 s of CPU,
+  almost all of it at clk edges, so 30-sample rows of the chopped mode
+  would cost about 2 hours of CPU and must be cut to the fewest chop
+  periods.
+* Leakage in power-down. The logic leaks 168 nA at fast with every flop in
+  reset, against the 50 nA pd_current row. A header on the logic's supply,
+  opened by pd, cut this to 25.6 nA, but it let ph and phb fall to vss,
+  which opened every chopper switch and left each buffer's first stage
+  floating up, so 134 nA ran from ref through the quad. A pull-up on vcas
+  in power-down stopped that current and, like the header's gate on the
+  pd pin, broke the slow corner's operating point.
+
+The next attempt should start from the slow corner: a cascode leg without
+an isolated well, the logic's reset nodes given a DC path that the kit's
+cells allow (a logic supply that is cut and clamped in power-down, with
+isolation on ph and phb that holds phb high), and then the chopped benches
+at all three corners before any mismatch run.

@@ -209,3 +209,74 @@ crossing runs. The design notes give the attempts behind each.
      - Gain network units of 65.8 um2 (1.4u x 47u), four times the area.
      - Own row gain_spread, 3 sigma about the mean of 30 samples at tt,
        slow and fast (25.75 dB at worst).
+
+4. Cases from the review of the chopped mode
+============================================
+
+The chopped mode of the plan was reviewed against the built channel by
+reading and hand calculation, and three repairs of the channel came with
+it. Each case, its fix in the plan and the row or run that covers it are
+given below. The chopped buffers are not yet in the channel (sabinamp
+design notes, section 16), so the rows that cover R13 to R18 are not built
+yet and stand on the pending list. "Scratch run" means a run of the
+channel with both buffers replaced by the chopped cell, made during design
+and not part of the sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - R13
+     - The first chopper order inverted the buffer in one phase.
+     - Two swaps on the signal path (CH1, CH2), and CH3 only exchanges the
+       mirror's triode stacks, as in ``sabinamp_opamp_chop``.
+     - The static-phase rows are not built (pending). A scratch run gave a
+       signed gain of 19.93 and 67.2 degrees in both phases at tt.
+   * - R14
+     - Switches on the first-stage output cost 9 dB of gain.
+     - No switch on the first-stage output or the mirror's gate, and PMOS
+       cascodes with CH2 at their sources.
+     - function_chop and the chopped gain spread are not built (pending).
+   * - R15
+     - The charge-injection residual was understated 18 times.
+     - Equal minimum-size NMOS switches in CH1, a 0.1 fC budget.
+     - The chopped offset row is not built (pending).
+   * - R16
+     - No fixed divider held the chopping window over a 4:1 clock range.
+     - clk held to 0.8 to 1.2 MHz and divided by 4, with a sample strobe
+       in the middle of each half period.
+     - The clock logic divides by 4 (``make chopclk-check``: fchop 300 kHz
+       and 50.00 % duty at clk 1.2 MHz at every corner). The logic bench
+       and the chopped offset and ripple rows are not built (pending).
+   * - R17
+     - The clock logic kept running in power-down.
+     - clk gated ahead of every flop while pd is high or chop is low.
+     - ``make chopclk-check``: 3.2 nA at tt and 0.22 nA at slow with pd
+       high and clk running. At fast the logic leaks 168 nA with every
+       flop in reset, which clock gating cannot remove (pending).
+   * - R18
+     - The logic's state at a DC operating point was undefined.
+     - pd high or chop low holds every flop in asynchronous reset.
+     - ``make chopclk-check`` rest states with clk running. The benches
+       that print ph are not built, because the logic is not yet in the
+       channel (pending).
+   * - Repair 1
+     - An open iref read as a balanced bridge (out near 0.42 to 0.46 V).
+     - ``sabinamp_irefmonitor`` pulls out to vss when the iref pin falls
+       with pd low (design notes, section 15).
+     - Own row iref_open at every corner (0.30, 0.32 and 0.53 mV at tt,
+       slow and fast from ``signoff sim``).
+   * - Repair 2
+     - The difference amplifier's loop bench stood in for A1 and A2 with
+       impedances fitted at 200 nA of bias.
+     - The fit made again at the channel's 167 nA.
+     - Row pm_diffamp_alone of the difference amplifier's configuration.
+   * - Repair 3
+     - aol_buffer missed at fast (60.9 dB against 66).
+     - The chopped buffers' cascodes.
+     - A scratch run gave 67.2 dB at fast with vcas held at 0.20 V. The
+       row stays pending until the chopped buffers are in the channel.
