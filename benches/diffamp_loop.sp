@@ -14,20 +14,25 @@ vsp sp 0 {0.40+vdiff/2}
 vsn sn 0 {0.40-vdiff/2}
 
 * A1 and A2 as sources
-* Each side is R0 + (L || R1), fitted to the impedance that an ac current
-* injected at outp meets in the channel at tt: 1.44 kOhm at DC, rising through
-* the buffer loop to 30 to 60 kOhm from 40 kHz to 1 MHz, where the fit holds
-* to 30 % in magnitude. The fit was made with the op-amps at 200 nA of bias,
-* before the bias legs were cut to 167 nA, and was not made again. In the
-* channel the far output also moves against the near one (0.9 of it at DC,
-* 0.7 near 200 kHz), which no passive network shows, so this bench reads up
-* to a degree more margin than the channel's.
-rsp0 sp  sp1 1.44k
-lsp  sp1 inp 0.12
-rsp1 sp1 inp 48k
-rsn0 sn  sn1 1.44k
-lsn  sn1 inn 0.12
-rsn1 sn1 inn 48k
+* Each side is R0 + (L1 || R1) + (L2 || R2), fitted at tt to the impedance
+* that A1 presents at outp in the channel, with its op-amps at 167 nA. It is
+* 1.6 kOhm at DC and rises through the buffer loop to 35 to 83 kOhm from
+* 40 kHz to 1 MHz, where the fit holds to 6.2 % in magnitude and 1.1 degrees
+* in phase. Above 1 MHz the fit reads up to 36 % low, and it is not fitted at
+* slow or fast. In the channel the far output also moves against the near
+* one (0.90 of it at DC, 0.66 at 170 kHz), which two separate networks
+* cannot show, so this bench reads up to 1.2 degrees more margin than the
+* channel's.
+rsp0 sp  sp1 1.6k
+lsp1 sp1 sp2 0.33
+rsp1 sp1 sp2 34k
+lsp2 sp2 inp 21m
+rsp2 sp2 inp 60k
+rsn0 sn  sn1 1.6k
+lsn1 sn1 sn2 0.33
+rsn1 sn1 sn2 34k
+lsn2 sn2 inn 21m
+rsn2 sn2 inn 60k
 
 * ref through 100 Ohm
 vref refs 0 0.45

@@ -672,8 +672,10 @@ The following were not run, or not run in full.
   samples, and the figures that moved (power and pd current at fast) are
   in the sabinamp design notes, section 15.
 - The diffamp_loop bench's source impedances, which stand in for A1 and A2,
-  were fitted with the op-amps at 200 nA of bias and were not fitted again
-  after the power change; the bench biases the block at 167 nA.
+  were fitted at tt only, with the op-amps at 167 nA, and leave out the far
+  output's movement against the near one, so the bench reads 0.5 to 1.2
+  degrees more margin than A3 in the channel (sabinamp design notes,
+  section 16).
 - The model's noise is white. Its flicker noise below 1 kHz and the
   output's fall during a short power-down are not modelled.
 - ngspice has no periodic noise analysis, and the channel has no clocked

@@ -618,3 +618,63 @@ Saturation margin, fast                     32.58 mV        32.56 mV
 A2 loaded open-loop gain, fast              60.93 dB        60.93 dB
 Lowest unity-gain frequency, fast           244.3 kHz       244.3 kHz
 ==========================================  ==============  ==============
+
+16. Loop bench source impedances
+================================
+
+The diffamp_loop bench drives the drawn difference amplifier from two
+passive networks that stand in for A1 and A2. They had been fitted with the
+op-amps at 200 nA of bias and were kept after the bias legs were cut to
+167 nA (section 13). At 167 nA the impedance that A1 presents at outp is
+1.60 kOhm at DC, against the old network's 1.44 kOhm, and it keeps rising
+from 35 kOhm at 40 kHz to 83 kOhm at 1 MHz, while the old network levels
+off near 49 kOhm. From 40 kHz to 1 MHz the old network was off by -41 to
++1 % in magnitude and -18 to +26 degrees in phase.
+
+The impedance was read at tt from 10 Hz to 10 MHz on a scratch deck of the
+channel's schematic with the bench fixture, an ac current into outp and a
+zero-volt meter in A1's output, so the quad's own load is left out. A refit
+of the old form R0 + (L || R1) still misses the second rise above 100 kHz
+by -26 to +38 % and up to 21 degrees, so a second L || R section was added
+in series. The fit is on the complex logarithm of the impedance, with the
+40 kHz to 1 MHz band weighted three times. Both sides of the bench take the
+values below.
+
+================================  ===================  ===================
+Element or error                  Before               After
+================================  ===================  ===================
+R0                                1.44 kOhm            1.6 kOhm
+L1 parallel to R1                 0.12 H, 48 kOhm      0.33 H, 34 kOhm
+L2 parallel to R2                 none                 21 mH, 60 kOhm
+Magnitude, 40 kHz to 1 MHz        -41 to +1 %          0 to +6.2 %
+Phase, 40 kHz to 1 MHz            -18 to +26 deg       -0.2 to +1.1 deg
+================================  ===================  ===================
+
+Below 40 kHz the new network holds to 0.8 % and 0.2 degrees. Above 1 MHz
+it reads up to 36 % low, because the measured impedance keeps rising to
+149 kOhm at 10 MHz, well above A3's unity-gain frequency. The networks were
+not fitted at slow or fast.
+
+The same scratch deck gives the far output's movement. A current into outp
+moves outn against outp by 0.90 of it at DC and by 0.66 at A3's unity-gain
+frequency of 170 kHz, where it lags opposition by 52 degrees. Two separate
+networks cannot show this coupling. A3's margin was read at the balanced
+bridge on the channel's schematic, once with the buffers and once with the
+new networks in place of A1, A2 and the gain network. The networks read
+74.2, 76.4 and 70.3 degrees at tt, slow and fast, against 73.4, 75.9 and
+69.1 degrees with the buffers, so the bench reads 0.5 to 1.2 degrees more
+margin than the channel.
+
+The bench's row on the extracted cell before and after the refit is listed
+below. The before figures are from ``signoff sim
+signoff/sabinamp_diffamp.toml diffamp_loop --corner tt,slow,fast --samples
+0`` on the old network, and the after figures from the same command run
+once per corner on the new one, all after one ``make layout``.
+
+==========================================  ==============  ==============
+Figure                                      Before          After
+==========================================  ==============  ==============
+pm_diffamp, tt                              70.33 deg       70.51 deg
+pm_diffamp, slow                            73.18 deg       73.31 deg
+pm_diffamp, fast                            65.12 deg       65.29 deg
+==========================================  ==============  ==============
