@@ -273,8 +273,13 @@ and not part of the sign-off.
    * - Repair 2
      - The difference amplifier's loop bench stood in for A1 and A2 with
        impedances fitted at 200 nA of bias.
-     - The fit made again at the channel's 167 nA.
-     - Row pm_diffamp_alone of the difference amplifier's configuration.
+     - The fit made again at the channel's 167 nA, with a second L || R
+       section, which holds the impedance to 6.2 % from 40 kHz to 1 MHz
+       (design notes, section 17).
+     - Row pm_diffamp of the difference amplifier's configuration (70.5,
+       73.3 and 65.3 degrees at tt, slow and fast from ``signoff sim``,
+       against 74.2, 76.4 and 70.3 degrees read by the stand-in on the
+       schematic, which reads up to 1.2 degrees more than the channel).
    * - Repair 3
      - aol_buffer missed at fast (60.9 dB against 66).
      - The chopped buffers' cascodes.
