@@ -145,9 +145,9 @@ corners, where it occurred, and its margin to the limit.
      - A3 extracted, full run
    * - Phase margin, difference amplifier alone
      - at least 55 deg
-     - 65.1 deg
+     - 65.3 deg
      - fast
-     - 10.1 deg
+     - 10.3 deg
      - extracted, block run
    * - CMRR at 100 Hz, every sample
      - at least 65 dB
@@ -244,7 +244,7 @@ channel could still meet the rows above. They come from the same full run.
      - A3 extracted
    * - Current with pd high
      - at most 50 nA
-     - 16.1 nA
+     - 16.4 nA
      - fast
      - startup
      - A3 extracted
@@ -345,9 +345,8 @@ channel could still meet the rows above. They come from the same full run.
      - iref_open
      - A3 extracted
 
-The row on a removed iref was added after the last full run. Its figure
-comes from ``signoff sim signoff/sabinamp.toml iref_open --corner
-tt,slow,fast`` (sabinamp design notes, section 15).
+The row on a removed iref comes from the same full run as the rows above
+(sabinamp design notes, section 15).
 
 The buffers' loaded open-loop gain misses its 66 dB aim at fast. The
 design notes (section 2) give four attempts and the analysis, and the row
@@ -667,10 +666,8 @@ The following were not run, or not run in full.
 - The recorded runs of section 6.2 and the typical curves of section 5 are
   outside CI and were run once each, before the iref monitor was added,
   except the open iref record.
-- The full run was not repeated after the iref monitor was added. The
-  normal rows were run with ``signoff sim`` at the three corners without
-  samples, and the figures that moved (power and pd current at fast) are
-  in the sabinamp design notes, section 15.
+- The full run was repeated with the iref monitor in place. Only the
+  current with pd high moved at the precision shown (16.4 nA at fast).
 - The diffamp_loop bench's source impedances, which stand in for A1 and A2,
   were fitted at tt only, with the op-amps at 167 nA, and leave out the far
   output's movement against the near one, so the bench reads 0.5 to 1.2

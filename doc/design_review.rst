@@ -29,7 +29,7 @@ extracted, and the figures quoted are its worst corner.
        stability deck wires the channel from its blocks with a probe at each
        op-amp output.
      - Stability bench with A3 extracted, 64.1 degrees at fast, and the
-       diffamp_loop bench on the extracted cell alone, 65.1 degrees at fast.
+       diffamp_loop bench on the extracted cell alone, 65.3 degrees at fast.
        Before the fixes of section 3 the schematic read 57.7 degrees.
    * - R2
      - A bench NTC that follows the die temperature puts 37 to 39 mV on the
@@ -277,9 +277,9 @@ and not part of the sign-off.
        section, which holds the impedance to 6.2 % from 40 kHz to 1 MHz
        (design notes, section 17).
      - Row pm_diffamp of the difference amplifier's configuration (70.5,
-       73.3 and 65.3 degrees at tt, slow and fast from ``signoff sim``,
-       against 74.2, 76.4 and 70.3 degrees read by the stand-in on the
-       schematic, which reads up to 1.2 degrees more than the channel).
+       73.3 and 65.3 degrees at tt, slow and fast from ``signoff sim`` on
+       the extracted cell). On the schematic the stand-in reads 0.5 to 1.2
+       degrees more margin than A3 in the channel.
    * - Repair 3
      - aol_buffer missed at fast (60.9 dB against 66).
      - The chopped buffers' cascodes.
