@@ -1,14 +1,14 @@
 # ----------------------------------------------------------------------------
-# config.mk    ORFS design configuration of the chopper clock logic
+# config.mk    ORFS design configuration of the chopper clock core
 # ----------------------------------------------------------------------------
-# PROJECT_ROOT and FLOW_WORK come from flow/chopclk.sh.
+# PROJECT_ROOT and FLOW_WORK come from flow/chopcore.sh.
 
-export DESIGN_NAME      = sabinamp_chopclk
-export DESIGN_NICKNAME  = sabinamp_chopclk
+export DESIGN_NAME      = sabinamp_chopcore
+export DESIGN_NICKNAME  = sabinamp_chopcore
 export PLATFORM         = ihp-sg13g2
 
-export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/sabinamp_chopclk.sv
-export SDC_FILE           = $(PROJECT_ROOT)/flow/sabinamp_chopclk.sdc
+export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/sabinamp_chopcore.sv
+export SDC_FILE           = $(PROJECT_ROOT)/flow/sabinamp_chopcore.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Corners

@@ -1,61 +1,37 @@
 // ----------------------------------------------------------------------------
-// sabinamp_chopclk.sv    chopper clock divider and ADC strobe
+// sabinamp_chopclk.sv    chopper clock logic: core and always-on stage
 // ----------------------------------------------------------------------------
 
 module sabinamp_chopclk (
     input  logic clk,
     input  logic pd,
     input  logic chop,
-    output logic ph,
-    output logic phb,
-    output logic sample
+    output wire  ph,
+    output wire  phb,
+    output wire  sample
 );
 
-    logic run;
-    logic gated_clk;
-    logic armed, started;
-    logic middle;
-    logic phase, phase_n;
-    logic phase_next;
+    wire chop_n, run, resetn;
+    wire phase, strobe;
+    wire phase_n, drive_p, drive_n, strobe_n;
 
-    assign run = chop & ~pd;
+    // Always-on stage
+    // vddl has no logic view, so it counts as up whenever pd is low and resetn
+    // follows run. The transistor bench times resetn against the vddl ramp.
+    not  chop_inverter (chop_n, chop);
+    nor  run_gate      (run, pd, chop_n);
+    buf  reset_release (resetn, run);
 
-    // Clock gate
-    // A static AND replaces the kit's latch gate, whose clock inverters draw
-    // about 60 nA from a running clk with run low. An early edge can only pass
-    // while run changes, as every flop enters or leaves reset, and the
-    // synchroniser absorbs it.
-    sg13g2_and2_1 gate (.X(gated_clk), .A(run), .B(clk));
+    nand phase_gate    (phase_n, phase, resetn);
+    buf  phase_pass    (drive_p, phase_n);
+    not  phase_split   (drive_n, phase_n);
+    not  ph_driver     (ph, drive_p);
+    not  phb_driver    (phb, drive_n);
 
-    // Reset synchroniser
-    always_ff @(posedge gated_clk or negedge run) begin
-        if (!run) begin
-            armed   <= 1'b0;
-            started <= 1'b0;
-        end else begin
-            armed   <= 1'b1;
-            started <= armed;
-        end
-    end
+    nand strobe_gate   (strobe_n, strobe, resetn);
+    not  sample_driver (sample, strobe_n);
 
-    // Divide by four and strobe
-    always_ff @(posedge gated_clk or negedge started) begin
-        if (!started) begin
-            middle <= 1'b0;
-            sample <= 1'b0;
-        end else begin
-            middle <= ~middle;
-            sample <= middle;
-        end
-    end
-
-    assign phase_next = phase_n ^ middle;
-
-    // Phase flop and matched output buffers
-    sg13g2_dfrbp_1 phase_flop (
-        .Q(phase), .Q_N(phase_n), .CLK(gated_clk), .D(phase_next), .RESET_B(started)
-    );
-    sg13g2_buf_2 ph_buffer  (.X(ph),  .A(phase));
-    sg13g2_buf_2 phb_buffer (.X(phb), .A(phase_n));
+    // Core on vddl
+    sabinamp_chopcore core (.clk(clk), .resetn(resetn), .phase(phase), .strobe(strobe));
 
 endmodule

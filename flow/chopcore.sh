@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------
-# chopclk.sh    stock ORFS flow and routed figures of the clock logic
+# chopcore.sh    stock ORFS flow and routed figures of the clock core
 # ----------------------------------------------------------------------------
 set -euo pipefail
 
@@ -9,13 +9,13 @@ work=$root/build/flow
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 export PROJECT_ROOT=$root FLOW_WORK=$work
-results=$work/results/ihp-sg13g2/sabinamp_chopclk/base
+results=$work/results/ihp-sg13g2/sabinamp_chopcore/base
 
 for tool in yosys openroad make; do
-  command -v "$tool" >/dev/null || { echo "chopclk flow: missing tool $tool"; exit 1; }
+  command -v "$tool" >/dev/null || { echo "chopcore flow: missing tool $tool"; exit 1; }
 done
-test -f "$flow_home/Makefile" || { echo "chopclk flow: no ORFS under $flow_home"; exit 1; }
-test -d "$PDK_ROOT/ihp-sg13g2" || { echo "chopclk flow: no IHP SG13G2 kit under $PDK_ROOT"; exit 1; }
+test -f "$flow_home/Makefile" || { echo "chopcore flow: no ORFS under $flow_home"; exit 1; }
+test -d "$PDK_ROOT/ihp-sg13g2" || { echo "chopcore flow: no IHP SG13G2 kit under $PDK_ROOT"; exit 1; }
 # Every run starts afresh, since ORFS does not track the config or the hooks.
 rm -rf "$work"
 mkdir -p "$work"
@@ -31,18 +31,14 @@ mkdir -p "$work"
   echo "make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0"
 } > "$work/tracks.tcl"
 
-# The clock gate and the matched phase buffers keep their kit cells, and
-# clk keeps the gate as its only load. Supplies are connected first,
-# because global_connect skips a cell that is marked do not touch. The phase
-# flop has no other cell with Q_N that the flow may use, and the clock tree
-# must reach its clock pin.
+# The clock gate keeps its kit cell, and clk keeps the gate as its only
+# load. Supplies are connected first, because global_connect skips a cell
+# that is marked do not touch.
 cat > "$work/preserve.tcl" <<'TCL'
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
-foreach name {gate ph_buffer phb_buffer} {
-  set_dont_touch [get_cells $name]
-}
+set_dont_touch [get_cells gate]
 set_dont_touch [get_nets clk]
 TCL
 
@@ -93,10 +89,10 @@ SLOW_LIB_FILES=$kit_lib/sg13g2_stdcell_slow_1p08V_125C.lib \
 FAST_LIB_FILES=$kit_lib/sg13g2_stdcell_fast_1p32V_m40C.lib \
   openroad -exit -no_init -threads 2 "$work/figures.tcl" > "$work/figures.log" 2>&1
 violations=$(sed -n 's/.*DRT-0199\] *Number of violations = \([0-9]*\).*/\1/p' \
-  "$work/logs/ihp-sg13g2/sabinamp_chopclk/base/5_2_route.log" | tail -1)
+  "$work/logs/ihp-sg13g2/sabinamp_chopcore/base/5_2_route.log" | tail -1)
 
-echo "---- chopclk flow, routed ----"
+echo "---- chopcore flow, routed ----"
 echo "route_violations = ${violations:?no detailed-route count in the route log}"
 grep -E '^[a-z_0-9]+ = ' "$work/figures.log"
 test "$(grep -cE '^[a-z_0-9]+ = [-0-9.]+$' "$work/figures.log")" -eq 9 || {
-  echo "chopclk flow: figures incomplete, see $work/figures.log"; exit 1; }
+  echo "chopcore flow: figures incomplete, see $work/figures.log"; exit 1; }

@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
-# sabinamp_chopclk.sdc    timing constraints of the chopper clock logic
+# sabinamp_chopcore.sdc    timing constraints of the chopper clock core
 # ----------------------------------------------------------------------------
 
-current_design sabinamp_chopclk
+current_design sabinamp_chopcore
 
 # Clocks
 # 1.2 MHz is the fastest clk, so the period carries about 40 % margin.
@@ -17,17 +17,16 @@ create_generated_clock -name gated_clk -combinational \
 # The real clk edges (10 ns) lie beyond the Liberty tables, so the table's
 # last slew is used here and the transistor bench covers the rest.
 set_input_transition 2.5 [get_ports clk]
-set_input_transition 0.5 [get_ports {pd chop}]
+set_input_transition 0.5 [get_ports resetn]
 
-# pd and chop are asynchronous. They assert reset and the gate's enable
-# together, and the two-flop synchroniser releases the divider.
-set_input_delay 0 -clock clk [get_ports {pd chop}]
-set_false_path -from [get_ports {pd chop}]
+# resetn is asynchronous. It asserts reset and the gate's enable together,
+# and the two-flop synchroniser releases the divider.
+set_input_delay 0 -clock clk [get_ports resetn]
+set_false_path -from [get_ports resetn]
 
 # Outputs
-set_output_delay [expr {0.2 * $clk_period}] -clock clk [get_ports {ph phb sample}]
-set_load 0.015 [get_ports {ph phb}]
-set_load 0.010 [get_ports sample]
+set_output_delay [expr {0.2 * $clk_period}] -clock clk [get_ports {phase strobe}]
+set_load 0.005 [get_ports {phase strobe}]
 
 # Derates
 set_timing_derate -early 0.95
