@@ -8,16 +8,17 @@ SHELL       := /bin/bash
 PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac stability cmrr offset power noise function startup overdrive model iref_open
+BENCHES := ac stability cmrr offset power noise function startup overdrive model iref_open \
+           chopclk chopclk_icarus
 
 .PHONY: sim pair-noise crossings records plots layout layout-picture test unit model-check kit-rules signoff \
-        logic chopclk-check
+        logic icarus
 
 # ----------------------------------------------------------------------------
 # Whole channel at typical
 # ----------------------------------------------------------------------------
 
-sim: layout
+sim: layout icarus
 	for bench in $(BENCHES); do \
 	  signoff sim signoff/sabinamp.toml $$bench --corner tt; \
 	done
@@ -35,39 +36,32 @@ pair-noise:
 	done
 
 # ----------------------------------------------------------------------------
-# Chopper clock logic, outside CI
+# Chopper clock core
 # ----------------------------------------------------------------------------
-# logic runs the stock OpenROAD flow into build/flow and writes the routed
-# gate netlist as kit cells. The netlist is committed, so chopclk-check runs
-# without the flow. Each corner is one transient of its own deck, and the
-# target fails when a figure is missing or a check in the deck fails.
+# logic runs the stock OpenROAD flow on the core into build/flow, outside CI,
+# and writes the routed netlist as kit cells and as Verilog. Both are
+# committed, so the benches run without the flow. icarus compiles the routed
+# Verilog on the kit's cell models, made fit for Icarus at build time, for the
+# core's Icarus view.
 
-CHOPCLK_CORNERS  := "tt mos_tt 27 1.2" "slow mos_ss -20 1.14" "fast mos_ff 85 1.26"
-CHOPCLK_FIGURES  := 16
+KIT_VERILOG  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+ICARUS_CELLS := build/icarus/sg13g2_stdcell.v
+ICARUS_CORE  := build/icarus/sabinamp_chopcore.vvp
 
 logic:
-	flow/chopclk.sh
+	flow/chopcore.sh
 	$(PYTHON) flow/gates_to_spice.py
 
-chopclk-check:
-	mkdir -p build/chopclk
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/chopclk/
-	@failed=0; \
-	for corner in $(CHOPCLK_CORNERS); do \
-	  set -- $$corner; \
-	  deck=build/chopclk/chopclk.$$1.sp; log=build/chopclk/chopclk.$$1.log; \
-	  sed -e "s/^.lib cornerMOSlv.lib mos_tt$$/.lib cornerMOSlv.lib $$2/" -e "s/^.temp 27$$/.temp $$3/" \
-	      -e "s/^.param vdd = 1.2$$/.param vdd = $$4/" -e "s|^.include spice/|.include $(CURDIR)/spice/|" \
-	      benches/design/chopclk.sp > $$deck; \
-	  grep -q "^.lib cornerMOSlv.lib $$2$$" $$deck && grep -q "^.temp $$3$$" $$deck && \
-	    grep -q "^.param vdd = $$4$$" $$deck || { echo "chopclk: corner edit failed for $$1"; failed=1; continue; }; \
-	  echo "---- chopclk $$1: $$2, $$3 C, $$4 V ----"; \
-	  (cd build/chopclk && PDK=ihp-sg13g2 ngspice -b chopclk.$$1.sp > chopclk.$$1.log 2>&1) || failed=1; \
-	  grep -E '^([a-z_0-9]+ = |check failed)' $$log || true; \
-	  test "$$(grep -cE '^[a-z_0-9]+ = [-+0-9.eE]+$$' $$log)" -eq $(CHOPCLK_FIGURES) || { echo "chopclk: figures missing at $$1"; failed=1; }; \
-	  grep -q '^chopclk_failures = 0$$' $$log || { echo "chopclk: checks failed at $$1"; failed=1; }; \
-	done; \
-	exit $$failed
+icarus: $(ICARUS_CORE)
+
+$(ICARUS_CELLS): flow/icarus_cells.py $(KIT_VERILOG)/sg13g2_stdcell.v
+	$(PYTHON) flow/icarus_cells.py --cells $(KIT_VERILOG)/sg13g2_stdcell.v --out $@
+
+# The wrapper goes first, since the netlist has no timescale of its own, and
+# -s names the top, which ivlng would otherwise take from the first module.
+$(ICARUS_CORE): spice/sabinamp_chopcore_icarus.sv spice/sabinamp_chopcore.v \
+                $(ICARUS_CELLS) $(KIT_VERILOG)/sg13g2_udp.v
+	iverilog -g2012 -s sabinamp_chopcore_icarus -o $@ $^
 
 # ----------------------------------------------------------------------------
 # Crossings of the ranges, outside CI
@@ -198,7 +192,7 @@ model-check:
 	awk '/^model_gain_db = /{n++; bad = $$3 < 25.6 || $$3 > 26.4} END{exit n != 1 || bad}' build/model/gain.log
 	awk '/^sweep_errors = /{n++; bad = $$3 != 0} END{exit n != 1 || bad}' build/model/sweep.log
 
-signoff: layout
+signoff: layout icarus
 	for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config; \

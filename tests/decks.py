@@ -22,7 +22,8 @@ FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)\s+=\s+([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\
 
 
 def assemble(bench, standin, edits=(), cell="sabinamp"):
-    """The bench deck with the cell replaced by a stand-in from tests/cases."""
+    """The bench deck with the cell replaced by a stand-in from tests/cases, and its
+    shared bench files written in, so that edits reach them."""
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     deck = [lines[0], HEADER.rstrip()]
     for line in lines[1:]:
@@ -31,7 +32,8 @@ def assemble(bench, standin, edits=(), cell="sabinamp"):
         elif line.startswith(".include spice/"):
             continue
         elif line.startswith(".include benches/"):
-            line = f".include {ROOT / line.split()[1]}"
+            deck.extend((ROOT / line.split()[1]).read_text().splitlines())
+            continue
         deck.append(line)
     text = "\n".join(deck) + "\n"
     for old, new in edits:

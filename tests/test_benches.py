@@ -285,3 +285,68 @@ def test_iref_open_fails_on_a_garbled_channel(tmp_path):
     figures, output = run("iref_open", "standin_garbled.spice", tmp_path)
     assert "iref_open_out_v" not in figures
     assert "error" in output.lower()
+
+
+# chopper clock logic against stand-in edges
+
+CHOPCLK = {"bench": "chopclk", "cell": "sabinamp_chopcore"}
+DRIVE = "xdrive pd chop phase strobe resetn ph phb sample vddl vdd vss sabinamp_chopdrive"
+
+
+def test_chopclk_reads_known_edges(tmp_path):
+    figures, output = run(standin="standin_chopclk.spice", folder=tmp_path, **CHOPCLK)
+    # ph from clk edge 14 of the sequence, chop up at 10.305 us, pd down at 24.605 us
+    period = 1e-6 / 1.2
+    expected = {
+        "fchop_khz": 300.0, "clk_ratio": 4.0, "duty_pct": 50.0, "first_half_pct": 100.0,
+        "start_periods": (100e-9 + 14 * period - 10.305e-6) / period,
+        "wake_periods": (100e-9 + 31 * period - 24.605e-6) / period, "wake_half_pct": 100.0,
+        "skew_ns": 1.0, "strobe_ns": 2.0, "chop_off_ns": 3.5, "pd_off_ns": 3.5,
+        "pd_current_na": 12.0, "pd_stopped_na": 12.0, "idle_current_na": 100.0,
+        "chop_current_na": 400.0, "unknown_pct": 0.0, "failures": 0.0,
+    }
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=0.01), (name, output)
+
+
+@pytest.mark.parametrize("rise_lag, fall_lag", [(1.5, 0.5), (0.5, 1.5)])
+def test_chopclk_keeps_the_worst_skew(tmp_path, rise_lag, fall_lag):
+    edits = [(DRIVE, f"{DRIVE} rise_lag={rise_lag}n fall_lag={fall_lag}n")]
+    figures, output = run(standin="standin_chopclk.spice", folder=tmp_path, edits=edits,
+                          **CHOPCLK)
+    assert figures["skew_ns"] == pytest.approx(1.5, abs=0.01), output
+    assert figures["failures"] == 0, output
+
+
+@pytest.mark.parametrize("setting, figure, value", [
+    ("exit_lag=20n", "chop_off_ns", 20.5),
+    ("strobe_shift=-8n", "strobe_ns", 8.0),
+])
+def test_chopclk_counts_a_failed_check(tmp_path, setting, figure, value):
+    edits = [(DRIVE, f"{DRIVE} {setting}")]
+    figures, output = run(standin="standin_chopclk.spice", folder=tmp_path, edits=edits,
+                          **CHOPCLK)
+    assert figures[figure] == pytest.approx(value, abs=0.01), output
+    assert figures["failures"] == 1, output
+
+
+def test_chopclk_fails_on_an_unknown_core_output(tmp_path):
+    edits = [("vunknown unknown 0 0", "vunknown unknown 0 pwl(0 0 12u 0 12.001u 1.2)")]
+    figures, output = run(standin="standin_chopclk.spice", folder=tmp_path, edits=edits,
+                          **CHOPCLK)
+    assert figures["unknown_pct"] == pytest.approx(100.0, abs=0.01), output
+    assert figures["failures"] == 1, output
+
+
+def test_chopclk_fails_on_a_garbled_logic(tmp_path):
+    figures, output = run(standin="standin_chopclk_garbled.spice", folder=tmp_path, **CHOPCLK)
+    assert "skew_ns" not in figures
+    assert "error" in output.lower()
+
+
+def test_chopclk_fails_when_the_sequence_is_cut_short(tmp_path):
+    edits = [("tran 0.5n 30u 0 1n", "tran 0.5n 26u 0 1n")]
+    figures, output = run(standin="standin_chopclk.spice", folder=tmp_path, edits=edits,
+                          **CHOPCLK)
+    assert "wake_half_pct" not in figures
+    assert "error" in output.lower()

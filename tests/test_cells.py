@@ -10,10 +10,12 @@ from netlist import NetlistError, TOP, lint, parse, read_cells
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-CELL_FILES = sorted((ROOT / "spice").glob("*.spice"))
+# The core's Icarus view is a simulation view of a cell, made of XSPICE devices.
+ICARUS_VIEW = ROOT / "spice" / "sabinamp_chopcore_icarus.spice"
+CELL_FILES = sorted(set((ROOT / "spice").glob("*.spice")) - {ICARUS_VIEW})
 CHANNEL_CELLS = {"sabinamp", "sabinamp_opamp", "sabinamp_bias", "sabinamp_gainnet",
-                 "sabinamp_quad", "sabinamp_diffamp", "sabinamp_irefmonitor", "sabinamp_chopclk",
-                 "sabinamp_chopper", "sabinamp_opamp_chop"}
+                 "sabinamp_quad", "sabinamp_diffamp", "sabinamp_irefmonitor", "sabinamp_chopcore",
+                 "sabinamp_chopdrive", "sabinamp_chopper", "sabinamp_opamp_chop"}
 WIRE_LOAD_CELLS = {"sabinamp", "sabinamp_diffamp"}
 
 
@@ -24,6 +26,12 @@ def test_every_cell_is_there():
 def test_cells_follow_the_rules():
     cells = read_cells(CELL_FILES)
     assert lint(cells, CHANNEL_CELLS, WIRE_LOAD_CELLS) == []
+
+
+def test_core_views_share_their_pins():
+    core = read_cells([ROOT / "spice" / "sabinamp_chopcore.spice"])["sabinamp_chopcore"]
+    icarus = parse(ICARUS_VIEW.read_text())["sabinamp_chopcore_icarus"]
+    assert icarus["ports"] == core["ports"] == ["clk", "resetn", "phase", "strobe", "vddl", "vss"]
 
 
 def test_diffamp_keeps_out_and_fb_apart():
