@@ -669,7 +669,8 @@ The following were not run, or not run in full.
 - The chopped mode is not in the channel yet, so the pins clk, chop and
   sample and every chopped figure are missing from this datasheet. The
   sabinamp design notes, section 16, give the chopped buffers' first cut
-  and why they are not in the channel.
+  and why they are not in the channel, and section 18 the clock logic,
+  which is built and run alone.
 - The full run was repeated with the iref monitor in place. Only the
   current with pd high moved at the precision shown (16.4 nA at fast).
 - The diffamp_loop bench's source impedances, which stand in for A1 and A2,

@@ -761,3 +761,226 @@ pm_diffamp, tt                              70.33 deg       70.51 deg
 pm_diffamp, slow                            73.18 deg       73.31 deg
 pm_diffamp, fast                            65.12 deg       65.29 deg
 ==========================================  ==============  ==============
+
+18. Clock logic split at its supply
+===================================
+
+The clock logic is now two cells on two supplies. The core
+(``rtl/sabinamp_chopcore.sv``) holds the two-flop reset synchroniser, the
+divide-by-4 and the strobe, gated by a static AND on resetn ahead of every
+flop. It runs on vddl, which is cut and clamped to vss while pd is high, so
+its 163 nA of leakage at fast no longer reaches the pd current. The
+always-on stage (``spice/sabinamp_chopdrive.spice``) is hand-written on kit
+MOS and runs on vdd. ``rtl/sabinamp_chopclk.sv`` keeps the whole logic for
+Icarus, the core with a gate-level description of the always-on stage, in
+which resetn follows run because vddl has no logic view. The ports of the
+two cells are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Cell
+     - Ports
+     - Contents
+   * - sabinamp_chopcore
+     - clk resetn phase strobe vddl vss
+     - routed core, 13 kit cells on vddl
+   * - sabinamp_chopdrive
+     - pd chop phase strobe resetn ph phb sample vddl vdd vss
+     - run, header and clamp, vddl sensor, resetn, gated drivers of ph,
+       phb and sample
+
+``make logic`` runs the stock OpenROAD flow on the core
+(``flow/chopcore.sh``) and writes its routed netlist twice, as kit cell
+transistors in ``spice/sabinamp_chopcore.spice`` and as Verilog in
+``spice/sabinamp_chopcore.v`` (``flow/gates_to_spice.py``). The routed
+result of that run is listed below.
+
+=====================================  ==========================
+Figure                                 Routed result
+=====================================  ==========================
+Detailed-route violations              0
+Antenna violations                     0
+Worst setup slack, slow / fast         478.843 ns / 479.209 ns
+Worst hold slack, slow / fast          0.291 ns / 0.122 ns
+Cells, fill excluded                   13
+Cell area                              313.9 um2
+Die                                    95 x 95 um
+=====================================  ==========================
+
+18.1 Always-on stage
+--------------------
+
+run is a NOR of pd and the inverted chop. Two PMOS in series (48u/0.5u
+each, six fingers) switch vdd onto vddl, an NMOS clamp (0.5u/0.13u) ties
+vddl to vss while pd is high, and a 0.6 pF cap_cmim holds vddl up through
+the core's clock edges. A NAND of run and vddl senses the supply, with its
+trip raised by a strong PMOS against a weak 2 um NMOS, and it is enabled by
+run, so in power-down it is a stack of two off NMOS. A weak pull-up on
+resetn holds the core's release back until vddl is within about 30 mV of
+vdd. ph, phb and sample are gated by resetn, which is low whenever run is
+low and also hides the core's outputs while vddl rises. One NAND of phase
+and resetn feeds ph's driver through a transmission gate and phb's driver
+through an inverter of the same devices, so the two paths match, and the
+two drivers are equal (PMOS 2u/0.5u, NMOS 0.3u/0.13u).
+
+The kit's halo implants reverse the usual length trend of leakage. At ff
+and 85 C an off NMOS leaks 1.8 nA/um at 0.13 um and 12.8 nA/um at 0.5 um,
+and an off PMOS 4.1 nA/um at 0.13 um and 0.33 nA/um at 0.5 um (one-device
+scratch decks). Every device that is off in power-down is therefore a
+short NMOS or a long PMOS, and only the drivers' PMOS are long.
+
+The current from vdd with pd and chop high and clk high is split by block
+below, from an operating point of the clock logic with its core as
+transistors and each block fed through its own 0 V source (scratch deck
+at fast, ff, 1.26 V, 85 C).
+
+==========================================  ============
+Block                                       Current
+==========================================  ============
+Header, two 48u/0.5u PMOS in series         6.01 nA
+phb driver, 0.40 nA of it the switch gates  1.23 nA
+ph driver                                   0.95 nA
+NAND, transmission gate and inverter        0.68 nA
+sample gate and driver                      0.47 nA
+vddl sensor and resetn                      0.40 nA
+run logic                                   0.002 nA
+Core on its clamped supply                  0 (the clk pin gives 0.13 nA)
+Total from vdd                              9.74 nA
+==========================================  ============
+
+The same operating point gives 0.29 nA at tt and 0.033 nA at slow. The
+chopclk bench reads 9.69 nA at fast with clk running, against the own row
+chopclk_pd_current of 25 nA, so the channel's 16.4 nA leaves the pd_current
+row about 24 nA of room.
+
+18.2 The core's two views and their benches
+-------------------------------------------
+
+The core has two views with one set of pins. ``sabinamp_chopcore`` is the
+routed netlist as the kit's standard-cell transistors.
+``sabinamp_chopcore_icarus`` runs the same routed netlist in Icarus inside
+ngspice (d_cosim), on the kit's cell models with their specify blocks
+removed and each delayed input tied to its pin (``flow/icarus_cells.py``,
+``make icarus``). Its bridges switch at half of the corner's vdd and drive
+the corner's vdd, and its node unknown rises while phase or strobe is
+unknown. Both benches include one sequence (``benches/chopclk_sequence.inc``)
+with the always-on stage as transistors, clk at 1.2 MHz through 1 kOhm with
+10 ns edges, and twelve switch gates of the choppers on each phase line.
+The sequence holds pd high, then chop low, with clk running and stopped,
+enters the chopped mode while clk is high, leaves it on chop and on pd
+while ph is high, and releases pd with chop high. Its figures from
+``signoff sim signoff/sabinamp.toml chopclk --corner tt,slow,fast
+--samples 0`` and ``signoff sim signoff/sabinamp.toml chopclk_icarus
+--corner tt`` are listed below.
+
+=========================================  ==========  ==========  ==========  ==========
+Figure                                     tt          slow        fast        Icarus, tt
+=========================================  ==========  ==========  ==========  ==========
+fchop                                      300.0 kHz   300.0 kHz   300.0 kHz   300.2 kHz
+Duty cycle                                 50.01 %     50.01 %     50.01 %     49.98 %
+First ph edge after chop rises             2.76 clk    2.76 clk    2.76 clk    1.77 clk
+First half period, chop rising             100.01 %    100.02 %    100.01 %    100.02 %
+First ph edge after pd falls               2.60 clk    2.60 clk    2.60 clk    1.60 clk
+First half period, pd released             100.01 %    100.02 %    100.01 %    100.02 %
+ph to phb skew, worst edge                 0.39 ns     0.41 ns     0.38 ns     0.39 ns
+sample from the middle of a half period    0.22 ns     0.28 ns     0.18 ns     1.25 ns
+ph and phb at rest after chop falls        2.55 ns     2.99 ns     2.70 ns     2.43 ns
+ph and phb at rest after pd rises          1.06 ns     2.18 ns     0.12 ns     0.94 ns
+vddl with pd high                          0.17 mV     0.17 mV     0.21 mV     0.00 mV
+Current, pd high, clk running              0.33 nA     0.040 nA    9.69 nA     0.25 nA
+Current, chop low, clk running             7.5 nA      1.3 nA      163 nA      4.7 nA
+Current, chopped                           363 nA      300 nA      712 nA      42 nA
+Failed checks                              0           0           0           0
+=========================================  ==========  ==========  ==========  ==========
+
+Both views pass every check. They differ in one place: when resetn rises
+while clk is high, the gate passes an early edge, which the zero-delay
+Icarus cells take and the transistor flops miss, because their reset is
+released by the same slow edge as their clock. The transistor core
+therefore starts one clk period later, and both first half periods are
+whole. The Icarus view hides the core's supply current and leakage, the
+vddl ramp, the timing of resetn against vddl and the cells' real delays, so
+every figure of current, power-down or start-up is taken from the
+transistor view. Its current figures above are the always-on stage and
+the loads alone.
+
+A 30 us run of the sequence took 80 s at tt, 152 s at slow and about 90 s
+at fast with the core as transistors, and 15 s with the core in Icarus, of
+which the core itself took under 1 s (a 20 us run of the view alone took
+0.6 s). The always-on stage and the switch loads are transistors in both.
+
+The planted fault phb_on_vddl takes the PMOS of phb's driver from vddl. With
+pd high phb then falls to within 21 mV of vss at every corner (phb_rest_mv
+of 1198, 1119 and 1260 mV at tt, slow and fast), which opens every chopper
+switch, and chopclk_checks reads 2 at each corner (``signoff sim`` of the
+chopclk bench on the patched tree).
+
+18.3 Failures met on the way
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The divider toggled on both clk edges at fast, so each half period
+       was one clk long.
+     - With a header of 2 x 8u/0.5u and no capacitor, vddl drooped 450 mV
+       at the clk edges.
+     - A header of 2 x 48u/0.5u and 0.6 pF on vddl, which hold the droop
+       to 120 mV at fast.
+   * - The lint of the netlist rules found the header's 48 um finger
+       outside the models' range.
+     - The first cut drew each header PMOS as one finger.
+     - Six fingers of 8 um. The header's leakage at fast reads 6.0 nA
+       with fingers, against 0.53 nA for the single finger outside the
+       models' range.
+   * - At the slow corner the transient stopped with a timestep too small
+       at clk's falling edges (node xcore._0_, the inverter ahead of the
+       middle flop).
+     - The core on a real supply node, with a 2 ns step limit, under gear
+       and under trapezoidal integration. rshunt of 1 TOhm let it run but
+       added 0.03 nA of false current at slow.
+     - Gear with reltol 1e-4, abstol 1e-13, vntol 1e-7, chgtol 1e-16 and
+       a 1 ns step limit, which ran the whole sequence at slow in 152 s.
+       Trapezoidal integration with a 0.5 ns limit also ran, in 228 s.
+   * - The transistor view failed the exit checks (fchop read 100 kHz).
+     - The sequence left the chopped mode at clk edges where ph was high in
+       the Icarus view only, since the transistor core starts one clk
+       later.
+     - chop falls at 19.6 us and pd rises at 23.8 us, where ph is high
+       whichever edge the core starts on.
+   * - A scratch stand-in of the always-on stage, whose resetn followed run
+       at once, read a first half period of 66 % after pd was released
+       (tt).
+     - The core's flops powered up with resetn already high, while vddl
+       was still rising.
+     - The vddl sensor and the slow release of resetn.
+   * - A core that was never reset read 0 V with unknown low in the Icarus
+       view.
+     - ivlng passes only value changes made after the simulation starts,
+       and the flops' initial unknown comes before that.
+     - The wrapper's outputs start high-impedance and are set again at
+       time 0.
+   * - The wrapper's unknown stayed high with every bit known.
+     - ``$isunknown`` of a concatenation returned 1 in Icarus 13.
+     - The reduction XOR of the outputs is compared with x.
+   * - The view listed as a library cell could not find its compiled file.
+     - signoff replaces $ROOT in decks and in the files that they include,
+       not in library cells.
+     - The benches include the view, and it is not a library cell.
+
+Two points stay open.
+
+- With chop low and pd low, vddl stays on and the core leaks in reset,
+  163 nA at fast and 7.5 nA at tt. The channel's power rows will count
+  it once the logic is in the channel. Cutting vddl whenever run is low
+  would remove it and is not built.
+- ``rtl/sabinamp_chopclk.sv`` was run once in a scratch Icarus testbench
+  from unknown inputs with pd then asserted. It divided clk by 4 with
+  sample in the middle of each half period. The self-checking logic bench
+  and the reset test are not written (pending).

@@ -249,21 +249,22 @@ and not part of the sign-off.
      - No fixed divider held the chopping window over a 4:1 clock range.
      - clk held to 0.8 to 1.2 MHz and divided by 4, with a sample strobe
        in the middle of each half period.
-     - The clock logic divides by 4 (``make chopclk-check``: fchop 300 kHz
-       and 50.00 % duty at clk 1.2 MHz at every corner). The logic bench
-       and the chopped offset and ripple rows are not built (pending).
+     - Own row chopclk_checks at every corner (fchop 300 kHz and 50.01 %
+       duty at clk 1.2 MHz). The logic bench and the chopped offset and
+       ripple rows are not built (pending).
    * - R17
      - The clock logic kept running in power-down.
-     - clk gated ahead of every flop while pd is high or chop is low.
-     - ``make chopclk-check``: 3.2 nA at tt and 0.22 nA at slow with pd
-       high and clk running. At fast the logic leaks 168 nA with every
-       flop in reset, which clock gating cannot remove (pending).
+     - clk gated ahead of every flop while resetn is low, and the core's
+       supply cut while pd is high (R21, R22).
+     - Own row chopclk_pd_current with clk running (0.33, 0.040 and
+       9.69 nA at tt, slow and fast from ``signoff sim``).
    * - R18
      - The logic's state at a DC operating point was undefined.
      - pd high or chop low holds every flop in asynchronous reset.
-     - ``make chopclk-check`` rest states with clk running. The benches
-       that print ph are not built, because the logic is not yet in the
-       channel (pending).
+     - Rest states of own row chopclk_checks with pd high and with chop
+       low, clk running and stopped. The channel's benches that print ph
+       are not built, because the logic is not yet in the channel
+       (pending).
    * - Repair 1
      - An open iref read as a balanced bridge (out near 0.42 to 0.46 V).
      - ``sabinamp_irefmonitor`` pulls out to vss when the iref pin falls
@@ -285,3 +286,78 @@ and not part of the sign-off.
      - The chopped buffers' cascodes.
      - A scratch run gave 67.2 dB at fast with vcas held at 0.20 V. The
        row stays pending until the chopped buffers are in the channel.
+
+5. Cases from the review of the split clock logic
+=================================================
+
+The chopped mode's plan was reviewed again after the first cut of the
+chopped buffers and the clock logic failed to enter the channel. The
+review changed two parts: the clock logic is split at its supply into a
+routed core and a hand-written always-on stage, and the chopped transients
+that cannot afford the core as transistors take its Icarus view. The
+always-on stage and both views of the core are built and proven alone
+(sabinamp design notes, section 18), while the chopped buffers are not yet
+in the channel, so the rows on the channel stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - A vcas that follows the pair's source falls by about 0.1 V at fast
+       and leaves the cascodes near 15 mV of vsd. An ideal vcas finds no
+       window at fast at the full-scale ends.
+     - high
+     - vcas referred to vss, about 30 mV more headroom in the chopped cell
+       at fast, and a leg that holds the window left.
+     - Not built. The saturation rows of the chopped buffers
+       (chop_saturation) and function_chop are pending.
+   * - R20
+     - function_chop ran with the core in Icarus, a view that its locked
+       row excludes.
+     - high
+     - function_chop with the core as transistors at every corner, and the
+       Icarus view only for the long chopped runs.
+     - Not built (function_chop pending). The core's transistor view runs
+       at every corner in the chopclk bench, with the slow corner's
+       integration settings closed for the logic alone (gear, 1 ns step
+       limit).
+   * - R21
+     - vddl floats in power-down, so the operating point rests on leakage
+       and a gate that senses vddl can conduct.
+     - high
+     - An NMOS clamp ties vddl to vss while pd is high, and the vddl
+       sensor is enabled by run.
+     - chopclk_checks holds vddl below 50 mV with pd high (0.17 to
+       0.21 mV), and chopclk_pd_current the current with clk running. The
+       pd_current row with the logic in the channel is pending
+       (chop_pd_current).
+   * - R22
+     - The power-down budget left about 5 nA for the always-on stage.
+     - medium
+     - Every term budgeted at fast, a stacked long header, short NMOS and
+       long PMOS wherever a device is off in power-down.
+     - Own row chopclk_pd_current, 25 nA at every corner (9.69 nA at fast,
+       with each block's share in the design notes, section 18.1).
+   * - R23
+     - An RTL divider that never leaves the unknown state passes a
+       rest-state check.
+     - medium
+     - The logic bench and the reset test start with every input unknown
+       and then assert pd.
+     - Not built (logic_bench and logic_reset pending). The Icarus view
+       raises unknown while a core output is unknown, and chopclk_icarus
+       counts it as a failed check.
+   * - R24
+     - A cut logic supply alone let ph and phb fall to vss, which opened
+       every switch and drew 134 nA from ref.
+     - high
+     - ph, phb and sample gated in the always-on stage, on vdd, so ph
+       rests low and phb high whenever run is low.
+     - chopclk_checks rest states at every corner, and the planted fault
+       phb_on_vddl, caught by chopclk_checks at every corner.
