@@ -906,10 +906,12 @@ every figure of current, power-down or start-up is taken from the
 transistor view. Its current figures above are the always-on stage and
 the loads alone.
 
-A 30 us run of the sequence took 80 s at tt, 152 s at slow and about 90 s
-at fast with the core as transistors, and 15 s with the core in Icarus, of
-which the core itself took under 1 s (a 20 us run of the view alone took
-0.6 s). The always-on stage and the switch loads are transistors in both.
+In the clean-clone run of the test command, with the other benches
+sharing the machine's eight cores, a 30 us run of the sequence took 128,
+134 and 127 s at tt, slow and fast with the core as transistors, and 21 s
+with the core in Icarus, of which the core itself takes under 1 s (a
+20 us run of the view alone took 0.6 s). The always-on stage and the
+switch loads are transistors in both.
 
 The planted fault phb_on_vddl takes the PMOS of phb's driver from vddl. With
 pd high phb then falls to within 21 mV of vss at every corner (phb_rest_mv
