@@ -49,7 +49,6 @@ tran 0.5n 30u 0 1n
 
 let half  = 0.5 * vdd
 let fclk  = 1 / period
-let limit = 0.05
 
 * ----------------------------------------------------------------------------
 * Rest states
