@@ -2,9 +2,10 @@
 * sabinamp_bias.spice    power-down bias mirror tree
 * ----------------------------------------------------------------------------
 * Operating points at tt, 27 C, 1.2 V. Each ib line copies iref at 0.84,
-* which holds the channel near 8.1 uW.
+* which holds the channel near 8.1 uW. vcas is the chopped buffers'
+* cascode gate line.
 
-.subckt sabinamp_bias iref pd ib_a1 ib_a2 ib_a3 vdd vss
+.subckt sabinamp_bias iref pd ib_a1 ib_a2 ib_a3 vcas vdd vss
 
 * power-down inverter
 XMinv_p   enable pd vdd vdd sg13_lv_pmos w=0.15u l=10u ; weak and long, it drives only gates
@@ -34,9 +35,25 @@ XMa3_1    a3_c  mirror_gate a3_s1 vss sg13_lv_nmos w=1.7u l=10u
 XMa3_2    a3_s1 mirror_gate a3_s2 vss sg13_lv_nmos w=1.7u l=10u
 XMa3_3    a3_s2 mirror_gate vss   vss sg13_lv_nmos w=1.7u l=10u
 
+* cascode gate line
+* vcas is a copy of iref through a poly resistor, so it is referred to vss.
+* With the pair and cascodes on a vdd well, the chopped buffers keep every
+* pair and cascode saturated at both full-scale ends for vcas from 0.165 to
+* 0.225 V at fast, and over a wider window at tt and slow. rppd spreads by
+* about 9 % either way over the corners, so vcas sits near 0.205 V at tt,
+* 0.187 V at fast and 0.224 V at slow.
+XMv_c     pbias cascode_gate v_c   vss sg13_lv_nmos w=0.5u l=4u  ; as the output legs' cascodes
+XMv_1     v_c   mirror_gate  v_s1  vss sg13_lv_nmos w=0.5u l=10u ; the reference's composite at 0.5u of 2u, 50 nA
+XMv_2     v_s1  mirror_gate  v_s2  vss sg13_lv_nmos w=0.5u l=10u
+XMv_3     v_s2  mirror_gate  vss   vss sg13_lv_nmos w=0.5u l=10u
+XMv_dio   pbias pbias        vdd   vdd sg13_lv_pmos w=1u   l=10u ; one unit, 50 nA
+XMv_out   vcas  pbias        vdd   vdd sg13_lv_pmos w=4u   l=10u ng=4 ; four units, 200 nA, so the resistor stays near 1 MOhm
+XRv       vcas  vss          vss   rppd w=0.5u l=1925u           ; 1.0 MOhm; ties vcas to vss in power-down
+
 * bias line pull-ups
 XMpull_a1 ib_a1 enable vdd vdd sg13_lv_pmos w=0.3u l=2u ; off in operation (0.4 pA), turns the op-amp PMOS off in power-down
 XMpull_a2 ib_a2 enable vdd vdd sg13_lv_pmos w=0.3u l=2u
 XMpull_a3 ib_a3 enable vdd vdd sg13_lv_pmos w=0.3u l=2u
+XMpull_v  pbias enable vdd vdd sg13_lv_pmos w=0.3u l=2u ; holds the vcas mirror off in power-down
 
 .ends sabinamp_bias

@@ -1,8 +1,10 @@
 * ----------------------------------------------------------------------------
 * sabinamp_opamp_chop.spice    chopped two-stage Miller op-amp, PMOS input
 * ----------------------------------------------------------------------------
-* Not yet in the channel. Operating points at tt, 27 C, 1.2 V, in A1 with
-* ph low and vcas held at 0.20 V.
+* Operating points at tt, 27 C, 1.2 V, in A1 with ph low and vcas at
+* 0.195 V from the bias tree. The pair, its cascodes and CH2 share one NWell
+* on vdd. The body effect lifts the pair's sources by about 95 mV over a well
+* on tail, which gives the cascodes the headroom that they lacked at fast.
 
 .subckt sabinamp_opamp_chop inp inn out ibias vcas ph phb vdd vss
 
@@ -13,15 +15,16 @@ XMload  out    ibias  vdd   vdd  sg13_lv_pmos w=16u  l=10u ng=8 ; 8 units, 1.34 
 
 * input chopper and pair
 xch1    inp    inn    gatep  gaten  ph phb vdd vss sabinamp_chopper w=0.15u l=0.13u
-XMinp   drainp gatep  tail   tail   sg13_lv_pmos w=30u  l=3u  ng=4 ; as in sabinamp_opamp, vsd 161 mV
-XMinn   drainn gaten  tail   tail   sg13_lv_pmos w=30u  l=3u  ng=4
+XMinp   drainp gatep  tail   vdd    sg13_lv_pmos w=30u  l=3u  ng=4 ; area as in sabinamp_opamp, vsg 393 mV, vsd 165 mV
+XMinn   drainn gaten  tail   vdd    sg13_lv_pmos w=30u  l=3u  ng=4
 
 * drain chopper and cascodes
-* The cascodes sit in the pair's well, so the pair and its cascode share one
-* NWell. 10u/1u keeps them in weak inversion, where 4 UT of vsd saturates them.
-xch2    drainp drainn casp   casn   ph phb vdd vss sabinamp_chopper w=1u l=0.5u
-XMcasp  first  vcas   casp   tail   sg13_lv_pmos w=10u  l=1u  ng=2 ; vsd 166 mV, 115 mV at ff 85 C
-XMcasn  mirror vcas   casn   tail   sg13_lv_pmos w=10u  l=1u  ng=2
+* CH2 is a PMOS chopper: the pair's drains sit at 0.65 to 0.75 V, which an
+* NMOS switch gated from 1.14 V no longer passes at slow. 10u/1u keeps the
+* cascodes in weak inversion, where 4 UT of vsd saturates them.
+xch2    drainp drainn casp   casn   ph phb vdd vss sabinamp_chopper_p w=1u l=0.13u ; 12 mV less drop at fast than 1u/0.5u; an off switch sees only mV
+XMcasp  first  vcas   casp   vdd    sg13_lv_pmos w=10u  l=1u  ng=2 ; vsd 227 mV, 207 mV at ff 85 C
+XMcasn  mirror vcas   casn   vdd    sg13_lv_pmos w=10u  l=1u  ng=2
 
 * mirror: fixed top devices, chopped triode stacks
 * The composite of sabinamp_opamp at half again its width, so the stack's
@@ -40,6 +43,6 @@ XMb3    b3     mirror vss    vss  sg13_lv_nmos w=9u   l=10u
 XMcs    out    first  vss   vss  sg13_lv_nmos w=1.7u l=8u
 
 * compensation, as in sabinamp_opamp
-XRz     first  zc     vss   rppd w=0.5u l=360u
-XCc     zc     out    cap_cmim w=51.6u l=51.6u
+XRz     first  zc     vss   rppd w=0.5u l=360u                  ; 187 kOhm
+XCc     zc     out    cap_cmim w=51.6u l=51.6u                  ; 4.0 pF
 .ends sabinamp_opamp_chop
