@@ -9,7 +9,11 @@
 rntc bh bp {rntc}
 vpd  pds 0 0
 rpd  pds pd 10k
-xdut vdd 0 inp inn ref out iref pd sabinamp
+xdut vdd 0 inp inn ref out iref pd clk chop sample sabinamp
+
+* A looser pivot threshold keeps the solver from reordering at every point,
+* which the core's flops in reset, with nodes held only by leakage, caused.
+.option pivrel=1e-2
 
 .control
 op
@@ -18,6 +22,9 @@ let v1st_a1 = v(xdut.xa1.first)
 let v1st_a2 = v(xdut.xa2.first)
 let v1st_a3 = v(xdut.xdiff.xa3_first)
 print bridge_mv v1st_a1 v1st_a2 v1st_a3
+* the clock logic's phase line, low in the continuous mode
+let ph_v = v(xdut.ph)
+print ph_v
 let v1st_min_v = min(v1st_a1, min(v1st_a2, v1st_a3))
 print v1st_min_v
 
@@ -25,7 +32,7 @@ print v1st_min_v
 * leaving out the triode devices under each composite mirror device
 let sat_margin_mv = 1e6
 foreach amp xa1 xa2
-  foreach dev xmtail xmload xminp xminn
+  foreach dev xmtail xmload xminp xminn xmcasp xmcasn
     let margin = @n.xdut.{$amp}.{$dev}.nsg13_lv_pmos[vds]-@n.xdut.{$amp}.{$dev}.nsg13_lv_pmos[vdss]
     let sat_margin_mv = min(sat_margin_mv, 1000*margin)
   end

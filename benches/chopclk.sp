@@ -5,6 +5,7 @@
 .include spice/sabinamp_chopcore.spice
 .include spice/sabinamp_chopdrive.spice
 .include spice/sabinamp_chopper.spice
+.include spice/sabinamp_chopper_p.spice
 .param vdd = 1.2
 
 * Tight tolerances and a 1 ns step limit. At the slow corner the core's

@@ -6,6 +6,7 @@
 .include spice/sabinamp_chopcore_icarus.spice
 .include spice/sabinamp_chopdrive.spice
 .include spice/sabinamp_chopper.spice
+.include spice/sabinamp_chopper_p.spice
 .param vdd = 1.2
 
 .option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-16

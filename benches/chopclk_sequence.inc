@@ -34,12 +34,12 @@ csample sample vss 10f
 
 * the twelve switch gates on each phase line, at their working levels
 vinput  level_input  0  0.40
-vdrain  level_drain  0  0.55
+vdrain  level_drain  0  0.65
 vstack  level_stack  0  0.15
 xch1p level_input level_input level_input level_input ph phb vdd vss sabinamp_chopper w=0.15u l=0.13u
 xch1n level_input level_input level_input level_input ph phb vdd vss sabinamp_chopper w=0.15u l=0.13u
-xch2p level_drain level_drain level_drain level_drain ph phb vdd vss sabinamp_chopper w=1u l=0.5u
-xch2n level_drain level_drain level_drain level_drain ph phb vdd vss sabinamp_chopper w=1u l=0.5u
+xch2p level_drain level_drain level_drain level_drain ph phb vdd vss sabinamp_chopper_p w=1u l=0.13u
+xch2n level_drain level_drain level_drain level_drain ph phb vdd vss sabinamp_chopper_p w=1u l=0.13u
 xch3p level_stack level_stack level_stack level_stack ph phb vdd vss sabinamp_chopper w=0.3u l=0.13u
 xch3n level_stack level_stack level_stack level_stack ph phb vdd vss sabinamp_chopper w=0.3u l=0.13u
 

@@ -36,3 +36,19 @@ viref irefm iref 0
 
 * ADC sampling capacitor
 cload out 0 2p
+
+* Clock and mode: the continuous mode by default, with clk held low through
+* its source resistance. A bench runs clk at 1.2 MHz with alterparam
+* clk_on = 1, from clk_start for clk_count cycles, and raises chop at
+* chop_at, each followed by reset. An idle clk starts 10 s late, after any
+* run ends, since a pulse source breaks the time steps at its edges even at
+* zero amplitude.
+.param clk_on = 0
+.param clk_start = 100n
+.param clk_period = 833.333n
+.param clk_count = 1e7
+.param chop_at = 10
+vclk    clks   0 pulse(0 {vdd} {clk_start+10*(1-clk_on)} 10n 10n {clk_period/2-10n} {clk_period} {clk_count})
+rclk    clks   clk 1k
+vchop   chop   0 pwl(0 0 {chop_at} 0 {chop_at+10n} {vdd})
+csample sample 0 10f

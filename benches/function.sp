@@ -13,11 +13,19 @@ bntc  bh bp i = v(bh,bp)/(100k*exp(3450*(1/(273.15+v(tn))-1/298.15)))
 * pd high, released at 50 us with a 1 us edge
 vpd  pds 0 pwl(0 {vdd} 50u {vdd} 51u 0)
 rpd  pds pd 10k
-xdut vdd 0 inp inn ref out iref pd sabinamp
+xdut vdd 0 inp inn ref out iref pd clk chop sample sabinamp
+
+* The core's flops in reset hold nodes that only leakage defines, and the
+* solver stalls on them as the core's supply rises at pd release. A 1 TOhm
+* shunt on every node and tight tolerances carry it through.
+.option abstol=1e-13 vntol=1e-7 chgtol=1e-16 rshunt=1e12
 
 .control
 * a step limit carries the slow corner through the pd edge
 tran 1u 1500u 0 0.5u
+* the clock logic's phase line, low in the continuous mode
+meas tran ph_max_v max v(xdut.ph)
+print ph_max_v
 let vd = v(inp)-v(inn)
 let vo = v(out)-v(ref)
 meas tran vd_low  find vd at=690u

@@ -17,7 +17,12 @@ rpd  pds pd 10k
 * has no operating point at slow, where ngspice falls back to a transient one.
 sopen iref pin pds 0 opening
 .model opening sw vt=0.6 vh=0.05 ron=1 roff=1e15
-xdut vdd 0 inp inn ref out pin pd sabinamp
+xdut vdd 0 inp inn ref out pin pd clk chop sample sabinamp
+
+* The core's flops in reset hold nodes that only leakage defines, and the
+* solver stalls on them as the core's supply rises at pd release. A 1 TOhm
+* shunt on every node and tight tolerances carry it through.
+.option abstol=1e-13 vntol=1e-7 chgtol=1e-16 rshunt=1e12
 
 .control
 let iref_open_out_v = 0
@@ -28,6 +33,9 @@ foreach temp_ntc 25 12.5 38.5
   alterparam tntc = $temp_ntc
   reset
   tran 1u 1050u 0 2u
+  * the clock logic's phase line, low in the continuous mode
+  meas tran ph_max_v max v(xdut.ph)
+  print ph_max_v
 
   * highest out from 500 us after release
   unlet trelease top

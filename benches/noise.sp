@@ -9,12 +9,19 @@
 rntc bh bp {rntc}
 vpd  pds 0 0
 rpd  pds pd 10k
-xdut vdd 0 inp inn ref out iref pd sabinamp
+xdut vdd 0 inp inn ref out iref pd clk chop sample sabinamp
+
+* A looser pivot threshold keeps the solver from reordering at every point,
+* which the core's flops in reset, with nodes held only by leakage, caused.
+.option pivrel=1e-2
 
 .control
 op
 let bridge_mv = 1000*(v(inp)-v(inn))
 print bridge_mv
+* the clock logic's phase line, low in the continuous mode
+let ph_v = v(xdut.ph)
+print ph_v
 
 * vsig is the differential input, so inoise is input-referred
 noise v(out) vsig lin 1 1k 1k 1

@@ -9,7 +9,11 @@
 rntc bh bp {rntc}
 vpd  pds 0 0
 rpd  pds pd 10k
-xdut vdd 0 inp inn ref out iref pd sabinamp
+xdut vdd 0 inp inn ref out iref pd clk chop sample sabinamp
+
+* A looser pivot threshold keeps the solver from reordering at every point,
+* which the core's flops in reset, with nodes held only by leakage, caused.
+.option pivrel=1e-2
 
 .control
 * out = ref + G (vd + vos): the bridge at balance, then 5 mV more on inp
@@ -18,6 +22,9 @@ let vd0  = v(inp)-v(inn)
 let out0 = v(out)-v(ref)
 let bridge_mv = 1000*vd0
 print bridge_mv
+* the clock logic's phase line, low in the continuous mode
+let ph_v = v(xdut.ph)
+print ph_v
 set opplot = $curplot
 
 alter vsig dc = -5m

@@ -14,7 +14,12 @@ bntc  bh bp i = v(bh,bp)/(100k*exp(3450*(1/(273.15+v(tn))-1/298.15)))
 
 vpd  pds 0 0
 rpd  pds pd 10k
-xdut vdd 0 inp inn ref out iref pd sabinamp
+xdut vdd 0 inp inn ref out iref pd clk chop sample sabinamp
+
+* The core's flops in reset hold nodes that only leakage defines, and the
+* solver stalls on them as the core's supply rises at pd release. A 1 TOhm
+* shunt on every node and tight tolerances carry it through.
+.option abstol=1e-13 vntol=1e-7 chgtol=1e-16 rshunt=1e12
 
 .control
 
@@ -38,6 +43,9 @@ let out_low_v = vecmin(out_sweep)
 let out_high_v = vecmax(out_sweep)
 let foldback_mv = 1000*max(0, vecmax(falls))
 print bridge_cold_mv bridge_hot_mv out_low_v out_high_v foldback_mv
+* the clock logic's phase line, low in the continuous mode
+let ph_max_v = vecmax(v(xdut.ph))
+print ph_max_v
 
 * both transients settle to the sweep's own output at 25 C
 set sweep_plot = $curplot

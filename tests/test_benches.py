@@ -112,7 +112,7 @@ def test_diffamp_loop_fails_when_the_sweep_ends_below_unity(tmp_path):
 
 # overdrive: clipped ends, fold-back and recovery
 
-CLIPPING = "xdut vdd 0 inp inn ref out iref pd sabinamp"
+CLIPPING = "xdut vdd 0 inp inn ref out iref pd clk chop sample sabinamp"
 
 
 def test_overdrive_reads_the_clipped_ends(tmp_path):

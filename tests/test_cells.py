@@ -15,7 +15,7 @@ ICARUS_VIEW = ROOT / "spice" / "sabinamp_chopcore_icarus.spice"
 CELL_FILES = sorted(set((ROOT / "spice").glob("*.spice")) - {ICARUS_VIEW})
 CHANNEL_CELLS = {"sabinamp", "sabinamp_opamp", "sabinamp_bias", "sabinamp_gainnet",
                  "sabinamp_quad", "sabinamp_diffamp", "sabinamp_irefmonitor", "sabinamp_chopcore",
-                 "sabinamp_chopdrive", "sabinamp_chopper", "sabinamp_opamp_chop"}
+                 "sabinamp_chopdrive", "sabinamp_chopper", "sabinamp_chopper_p", "sabinamp_opamp_chop"}
 WIRE_LOAD_CELLS = {"sabinamp", "sabinamp_diffamp"}
 
 
@@ -56,15 +56,15 @@ def channel_view(elements, rename):
     return sorted(view)
 
 
-def test_stability_deck_wires_the_channel():
+def test_block_wiring_matches_the_channel():
     channel = read_cells([ROOT / "spice" / "sabinamp.spice"])["sabinamp"]["elements"]
-    deck = parse((ROOT / "benches" / "stability.sp").read_text(), top=True)[TOP]["elements"]
+    deck = parse((ROOT / "benches" / "blocks.inc").read_text(), top=True)[TOP]["elements"]
     channel_caps = [(n, nodes, None, {"c": nodes[-1]}) for n, nodes, m, _ in channel if m is None]
     channel_rest = [e for e in channel if e[2] is not None]
     deck_caps = [(n, nodes, None, {"c": nodes[-1]}) for n, nodes, m, _ in deck
                  if m is None and n.lower().startswith("cw_")]
     deck_rest = [e for e in deck if e[2] is not None and e[2].startswith("sabinamp_")]
-    probes = {"a1o": "outp", "a2o": "outn", "fb": "out"}
+    probes = {"a1o": "outp", "a2o": "outn", "fb": "out", "ph_drive": "ph", "phb_drive": "phb"}
     assert channel_view(channel_rest + channel_caps, {}) == \
         channel_view(deck_rest + deck_caps, probes)
 

@@ -14,7 +14,12 @@ bntc  bh bp i = v(bh,bp)/(100k*exp(3450*(1/(273.15+v(tn))-1/298.15)))
 * pd high until 200 us and from 600 to 800 us, 1 us edges
 vpd  pds 0 pwl(0 {vdd} 200u {vdd} 201u 0 600u 0 601u {vdd} 800u {vdd} 801u 0)
 rpd  pds pd 10k
-xdut vdd 0 inp inn ref out iref pd sabinamp
+xdut vdd 0 inp inn ref out iref pd clk chop sample sabinamp
+
+* The core's flops in reset hold nodes that only leakage defines, and the
+* solver stalls on them as the core's supply rises at pd release. A 1 TOhm
+* shunt on every node and tight tolerances carry it through.
+.option abstol=1e-13 vntol=1e-7 chgtol=1e-16 rshunt=1e12
 
 .control
 * a step limit carries the slow corner through the pd edges

@@ -11,7 +11,7 @@ bntc  bh bp i = v(bh,bp)/(100k*exp(3450*(1/(273.15+v(tn))-1/298.15)))
 
 vpd  pds 0 0
 rpd  pds pd 10k
-xdut vdd 0 inp inn ref out iref pd sabinamp
+xdut vdd 0 inp inn ref out iref pd clk chop sample sabinamp
 
 .control
 dc vtntc -20 85 0.5

@@ -8,7 +8,7 @@
 rntc bh bp {rntc}
 vpd  pds 0 0
 rpd  pds pd 10k
-xdut vdd 0 inp inn ref out iref pd sabinamp
+xdut vdd 0 inp inn ref out iref pd clk chop sample sabinamp
 
 .control
 * offset from two DC points, the bridge at balance and 5 mV more on inp

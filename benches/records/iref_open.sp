@@ -12,7 +12,12 @@ rpd  pds pd 10k
 
 * The channel's iref pin is its own net. The bench mirror still drives the
 * fixture's iref net, which nothing else loads.
-xdut vdd 0 inp inn ref out iref_open pd sabinamp
+xdut vdd 0 inp inn ref out iref_open pd clk chop sample sabinamp
+
+* The core's flops in reset hold nodes that only leakage defines, and the
+* solver stalls on them as the core's supply rises at pd release. A 1 TOhm
+* shunt on every node and tight tolerances carry it through.
+.option abstol=1e-13 vntol=1e-7 chgtol=1e-16 rshunt=1e12
 
 .control
 

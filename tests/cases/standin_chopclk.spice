@@ -53,3 +53,6 @@ rresetn resetn vss 1meg
 
 .subckt sabinamp_chopper a b ya yb ph phb vdd vss w=0.15u l=0.13u
 .ends sabinamp_chopper
+
+.subckt sabinamp_chopper_p a b ya yb ph phb vdd vss w=1u l=0.13u
+.ends sabinamp_chopper_p

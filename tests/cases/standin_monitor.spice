@@ -5,7 +5,9 @@
 * and the pin below 0.3 V, out falls to 0.1 V through 10 MOhm into the
 * bench's 2 pF (tau 20 us), and otherwise rests at ref.
 
-.subckt sabinamp vdd vss inp inn ref out iref pd
+.subckt sabinamp vdd vss inp inn ref out iref pd clk chop sample
+vph     ph     vss   0 ; the clock logic's phase line, at rest
+rsample sample vss   1meg ; the strobe, at rest
 riref   iref   vss 3.3meg
 ciref   iref   vss 1p
 btarget target vss v = v(pd) < 0.6 && v(iref) < 0.3 ? 0.1 : v(ref)

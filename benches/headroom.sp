@@ -1,0 +1,56 @@
+* ----------------------------------------------------------------------------
+* headroom.sp    saturation of the chopped buffers in each phase
+* ----------------------------------------------------------------------------
+
+.include spice/sabinamp_diffamp.spice
+.include benches/fixture.inc
+
+rntc bh bp {rntc}
+vpd  pds 0 0
+rpd  pds pd 10k
+.csparam vdd = {vdd}
+
+.include benches/blocks.inc
+
+* A looser pivot threshold keeps the solver from reordering at every point,
+* which the core's flops in reset, with nodes held only by leakage, caused.
+.option pivrel=1e-2
+
+.control
+* phase 0: ph low, the continuous mode, held by the clock logic
+* phase 1: ph high, held by the series sources with the logic at rest
+foreach phase 0 1
+  foreach temp_ntc 25 12.5 38.5
+    alterparam tntc = $temp_ntc
+    reset
+
+    * reset drops an alter, so the holds are set after it
+    if $phase = 1
+      alter vhold_ph  dc = vdd
+      alter vhold_phb dc = vdd
+    end
+    op
+    let bridge_mv = 1000*(v(inp)-v(inn))
+    let ph_v = v(ph)
+    echo "phase $phase, bridge at NTC $temp_ntc C"
+    print bridge_mv ph_v
+
+    * vds less vdsat of both buffers' pairs and cascodes
+    let margin_mv = 1e6
+    foreach amp xa1 xa2
+      foreach dev xminp xminn xmcasp xmcasn
+        let margin = @n.{$amp}.{$dev}.nsg13_lv_pmos[vds]-@n.{$amp}.{$dev}.nsg13_lv_pmos[vdss]
+        let margin_mv = min(margin_mv, 1000*margin)
+      end
+    end
+    if $temp_ntc = 25
+      let sat_balance_mv = margin_mv
+      print sat_balance_mv
+    else
+      let sat_end_mv = margin_mv
+      print sat_end_mv
+    end
+  end
+end
+.endc
+.end
