@@ -26,12 +26,12 @@ set num_threads=1
 * timing
 * Chopping starts near 2.6 us and lowers the gain by 0.06 to 0.18 %, a step
 * that settles with a time constant of 7 to 8.5 us. Averaging starts at
-* 20.5 us, where less than 0.002 dB of it is left. The window ends fall on
+* 12.2 us, where less than 0.006 dB of it is left. The window ends fall on
 * clk falling edges, away from every strobe.
 let period   = 833.333n
 let chop_at  = 0.6u
-let avg_from = 0.1u + 24.5*period
-let avg_to   = 0.1u + 32.5*period
+let avg_from = 0.1u + 14.5*period
+let avg_to   = 0.1u + 22.5*period
 let tstop    = avg_to + 0.1u
 let expected = floor((avg_to - avg_from)/(2*period) + 0.5)
 let half     = 0.5*vdd
@@ -56,7 +56,7 @@ alterparam chop_at = $&chop_at
 reset
 
 * one transient at each full-scale end
-save v(out) v(ref) v(inp) v(inn) v(sample) v(chop) i(vdd) i(vmir) i(viref) i(vref)
+save v(out) v(ref) v(inp) v(inn) v(sample) v(chop) v(vdd) i(vdd) i(vmir) i(viref) i(vref)
 foreach temp_ntc 12.5 38.5
   alterparam tntc = $temp_ntc
   reset
@@ -90,11 +90,13 @@ foreach temp_ntc 12.5 38.5
   end
   * power over the window's two chop periods, counted as in the power bench
   if tend ge tstop - 1n
+    * vdd here names the supply node's vector, so its level is measured
     let ichan = -i(vdd)-i(vmir)
+    meas tran vsup avg v(vdd) from=$&avg_from to=$&avg_to
     meas tran ichan_avg avg ichan from=$&avg_from to=$&avg_to
     meas tran iref_avg avg i(viref) from=$&avg_from to=$&avg_to
     meas tran iext_avg avg i(vref) from=$&avg_from to=$&avg_to
-    let power_uw = max(power_uw, 1e6*vdd*(ichan_avg+iref_avg+abs(iext_avg)))
+    let power_uw = max(power_uw, 1e6*vsup*(ichan_avg+iref_avg+abs(iext_avg)))
   end
 
   if strobes gt 0

@@ -19,12 +19,12 @@ rpd  pds pd 10k
 .control
 * phase 0: ph low, the continuous mode, held by the clock logic
 * phase 1: ph high, held by the series sources with the logic at rest
-foreach phase 0 1
-  foreach temp_ntc 25 12.5 38.5
-    alterparam tntc = $temp_ntc
-    reset
+foreach temp_ntc 25 12.5 38.5
+  alterparam tntc = $temp_ntc
+  reset
 
-    * reset drops an alter, so the holds are set after it
+  * reset drops an alter, so each temperature starts in phase 0
+  foreach phase 0 1
     if $phase = 1
       alter vhold_ph  dc = vdd
       alter vhold_phb dc = vdd

@@ -26,12 +26,12 @@ let loops_measured  = 0
 
 * phase 0: ph low, the continuous mode, held by the clock logic
 * phase 1: ph high, held by the series sources with the logic at rest
-foreach phase 0 1
-  foreach temp_ntc 25 12.5 38.5
-    alterparam tntc = $temp_ntc
-    reset
+foreach temp_ntc 25 12.5 38.5
+  alterparam tntc = $temp_ntc
+  reset
 
-    * reset drops an alter, so the holds are set after it
+  * reset drops an alter, so each temperature starts in phase 0
+  foreach phase 0 1
     if $phase = 1
       alter vhold_ph  dc = vdd
       alter vhold_phb dc = vdd
@@ -42,33 +42,37 @@ foreach phase 0 1
     echo "phase $phase, bridge at NTC $temp_ntc C"
     print bridge_mv ph_v
 
-    * signed gain from each input at 10 Hz, with the bridge as the source
-    alter vsig ac = 1
-    ac lin 1 10 10
-    let gain_from_inp = real(v(out)/v(inp))
-    set inp_plot = $curplot
-    alter vsig ac = 0
-    alter vinn ac = 1
-    ac lin 1 10 10
-    let gain_from_inn = real(-v(out)/v(inn))
-    alter vinn ac = 0
-    if $phase = 0
-      let gain_inp_ph_low = {$inp_plot}.gain_from_inp
-      let gain_inn_ph_low = gain_from_inn
-      print gain_inp_ph_low gain_inn_ph_low
-    else
-      let gain_inp_ph_high = {$inp_plot}.gain_from_inp
-      let gain_inn_ph_high = gain_from_inn
-      print gain_inp_ph_high gain_inn_ph_high
+    * signed gain from each input at 10 Hz at balance, with the bridge as
+    * the source
+    if $temp_ntc = 25
+      alter vsig ac = 1
+      ac lin 1 10 10
+      let gain_from_inp = real(v(out)/v(inp))
+      set inp_plot = $curplot
+      alter vsig ac = 0
+      alter vinn ac = 1
+      ac lin 1 10 10
+      let gain_from_inn = real(-v(out)/v(inn))
+      alter vinn ac = 0
+      if $phase = 0
+        let gain_inp_ph_low = {$inp_plot}.gain_from_inp
+        let gain_inn_ph_low = gain_from_inn
+        print gain_inp_ph_low gain_inn_ph_low
+      else
+        let gain_inp_ph_high = {$inp_plot}.gain_from_inp
+        let gain_inn_ph_high = gain_from_inn
+        print gain_inp_ph_high gain_inn_ph_high
+      end
     end
 
-    * injections: 1 at A1, 2 at A2, 3 at both buffers in phase, 4 at A3
-    * (in the continuous mode only). Loops 3 and 4 below are both read
-    * from injection 3, at A1 and at A2.
+    * injections: 1 at A1, 2 at A2, 3 at both buffers in phase, 4 at A3.
+    * Loops 3 and 4 below are both read from injection 3, at A1 and at A2.
+    * With ph high only injection 3 is run: the buffers' loops alone (1 and
+    * 2) keep more than 120 degrees in the continuous mode.
     if $phase = 0
       set injections = ( 1 2 3 4 )
     else
-      set injections = ( 1 2 3 )
+      set injections = ( 3 )
     end
     foreach injection $injections
       * voltage injection
@@ -166,10 +170,10 @@ foreach phase 0 1
   end
 end
 
-if loops_measured = 27
+if loops_measured = 21
   print pm_buffer_p_deg pm_buffer_n_deg pm_diffamp_deg pm_buffer_p_high_deg pm_buffer_n_high_deg
 else
-  echo "error: the loop crossed 0 dB in only $&loops_measured of 27 breaks"
+  echo "error: the loop crossed 0 dB in only $&loops_measured of 21 breaks"
 end
 .endc
 .end

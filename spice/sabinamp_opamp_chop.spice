@@ -20,11 +20,13 @@ XMinn   drainn gaten  tail   vdd    sg13_lv_pmos w=30u  l=3u  ng=4
 
 * drain chopper and cascodes
 * CH2 is a PMOS chopper: the pair's drains sit at 0.65 to 0.75 V, which an
-* NMOS switch gated from 1.14 V no longer passes at slow. 10u/1u keeps the
-* cascodes in weak inversion, where 4 UT of vsd saturates them.
+* NMOS switch gated from 1.14 V no longer passes at slow. The cascodes run in
+* weak inversion, where 4 UT of vsd saturates them. They are 2 um long: at
+* 1 um their mismatch let the output's common-mode swing reach the inputs
+* unequally, and the channel's CMRR fell to 62.5 dB in a sample at fast.
 xch2    drainp drainn casp   casn   ph phb vdd vss sabinamp_chopper_p w=1u l=0.13u ; 12 mV less drop at fast than 1u/0.5u; an off switch sees only mV
-XMcasp  first  vcas   casp   vdd    sg13_lv_pmos w=10u  l=1u  ng=2 ; vsd 227 mV, 207 mV at ff 85 C
-XMcasn  mirror vcas   casn   vdd    sg13_lv_pmos w=10u  l=1u  ng=2
+XMcasp  first  vcas   casp   vdd    sg13_lv_pmos w=20u  l=2u  ng=2
+XMcasn  mirror vcas   casn   vdd    sg13_lv_pmos w=20u  l=2u  ng=2
 
 * mirror: fixed top devices, chopped triode stacks
 * The composite of sabinamp_opamp at half again its width, so the stack's
@@ -42,7 +44,7 @@ XMb3    b3     mirror vss    vss  sg13_lv_nmos w=9u   l=10u
 * second stage, as in sabinamp_opamp
 XMcs    out    first  vss   vss  sg13_lv_nmos w=1.7u l=8u
 
-* compensation, as in sabinamp_opamp
-XRz     first  zc     vss   rppd w=0.5u l=360u                  ; 187 kOhm
+* compensation
+XRz     first  zc     vss   rppd w=0.5u l=480u                  ; 250 kOhm, for the pole at the cascodes' sources
 XCc     zc     out    cap_cmim w=51.6u l=51.6u                  ; 4.0 pF
 .ends sabinamp_opamp_chop
