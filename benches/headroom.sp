@@ -14,7 +14,9 @@ rpd  pds pd 10k
 
 * A looser pivot threshold keeps the solver from reordering at every point,
 * which the core's flops in reset, with nodes held only by leakage, caused.
-.option pivrel=1e-2
+* With it alone one mismatch sample at slow found no operating point, and a
+* 1 TOhm shunt on every node brings it back.
+.option pivrel=1e-2 rshunt=1e12
 
 .control
 * phase 0: ph low, the continuous mode, held by the clock logic
