@@ -12,8 +12,14 @@ unity-gain difference amplifier (A3 with a quad of 1 MOhm rhigh legs), so
 that out = ref + 20 (inp - inn). One mirror tree copies the 200 nA reference
 into each op-amp at 0.84 of its value (167 nA) and turns the channel off
 when pd is high. A monitor on the iref pin pulls out below the output span
-when the reference current is missing. The channel draws 8.12 uW from
+when the reference current is missing. The channel drew 8.12 uW from
 1.2 V at the typical corner (full run).
+
+The figures, curves and sizes in this datasheet are those of the channel
+before its input buffers became the chopped ``sabinamp_opamp_chop``. The
+README's results table gives every row of the current channel from its
+latest clean-clone run, and the sabinamp design notes, section 19, give the
+changes. This datasheet is not yet revised for them.
 
 The block diagram is shown below. The buffers' outputs outp and outn drive
 the quad's pin and nin legs, and A3 adds ref. out is joined to the top of

@@ -73,8 +73,14 @@ longer pair (40u/4u) gave 67.3 dB at tt but left A3 with 53.9 degrees of
 phase margin at tt.
 
 The power change of section 13 runs every op-amp at 0.84 of the former
-current, and A2 now reads 67.0, 70.4 and 60.9 dB at tt, slow and fast (full
-run). The gain row reads 25.89 dB at fast.
+current, and A2 read 67.0, 70.4 and 60.9 dB at tt, slow and fast (full
+run). The gain row read 25.89 dB at fast.
+
+The fifth attempt is the chopped buffer (sections 16 and 19). Its PMOS
+cascodes leave the first stage's output resistance to the NMOS composite
+alone, and A2 reads 73.6, 75.4 and 69.1 dB at tt, slow and fast (``signoff
+sim signoff/sabinamp.toml ac --samples 0`` at each corner), so the row is
+met.
 
 3. Second-stage current
 =======================
@@ -622,10 +628,9 @@ Lowest unity-gain frequency, fast           244.3 kHz       244.3 kHz
 16. Chopped buffers, first cut
 ==============================
 
-The chopped buffer ``sabinamp_opamp_chop`` and the chopper
-``sabinamp_chopper`` are designed but not yet in the channel. The channel
-that CI signs off still uses ``sabinamp_opamp`` for A1 and A2, and the
-chopped mode's rows stay on the pending list. The cell puts a PMOS cascode
+This section records the first cut of the chopped buffer
+``sabinamp_opamp_chop`` and the chopper ``sabinamp_chopper``, before they
+entered the channel. Section 19 gives the changes that brought them in. The cell puts a PMOS cascode
 pair between the input pair and the mirror, CH1 on the pair's gates, CH2
 between the pair's drains and the cascodes' sources, and CH3 between the
 mirror's fixed top devices and its two triode stacks. The tail carries six
@@ -979,10 +984,326 @@ chopclk bench on the patched tree).
 Two points stay open.
 
 - With chop low and pd low, vddl stays on and the core leaks in reset,
-  163 nA at fast and 7.5 nA at tt. The channel's power rows will count
-  it once the logic is in the channel. Cutting vddl whenever run is low
-  would remove it and is not built.
+  163 nA at fast and 7.5 nA at tt. The channel's power row counts it
+  (section 19.7). Cutting vddl whenever run is low would remove it and is
+  not built.
 - ``rtl/sabinamp_chopclk.sv`` was run once in a scratch Icarus testbench
   from unknown inputs with pd then asserted. It divided clk by 4 with
   sample in the middle of each half period. The self-checking logic bench
   and the reset test are not written (pending).
+
+19. Chopped buffers in the channel
+==================================
+
+A1 and A2 are now ``sabinamp_opamp_chop``, and the clock core and its
+always-on stage sit beside the bias tree, so the channel gains the pins
+clk, chop and sample. With chop low (or pd high) ph rests low and phb high,
+the choppers pass, and the channel is the continuous one that the locked
+rows judge. Every continuous bench prints ph. A3, its drawn block and its
+configuration are unchanged. The first cut of section 16 needed three
+changes before it could enter: more headroom at fast, a cascode gate line
+that holds the window left, and solver settings that carry the core as
+transistors through every bench.
+
+19.1 Headroom at fast
+---------------------
+
+The pair and its cascodes need about 4 UT of vsd each, between the pair's
+sources (one vsg above the 0.4 V inputs) and the first-stage node. At fast
+the node sits 30 mV higher at one full-scale end than at balance, because
+the buffer that sinks the gain network's current raises its second stage's
+vgs, and the cascodes ran out of room there. Each attempt below was read on
+the channel with an ideal source on vcas, swept from 0.10 to 0.36 V, with
+the sign-off header of each corner and ph low and high. The window is the
+range of vcas in which every pair and cascode keeps 0 mV or more at both
+full-scale ends and 20 mV or more at balance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Cell
+     - tt
+     - slow
+     - fast
+   * - First cut, wells on tail
+     - 0.16 to 0.24 V
+     - 0.13 to 0.23 V
+     - none (best -11 mV)
+   * - Pair 15u/6u, same area, wells on tail
+     - not read
+     - up to 0.23 V
+     - 0.26 V and up
+   * - Pair and cascode wells on vdd, NMOS CH2
+     - 0.10 to 0.24 V
+     - 0.10 to 0.18 V
+     - 0.18 to 0.22 V
+   * - Wells on vdd, CH2 as 2u/0.13u NMOS
+     - 0.16 to 0.24 V
+     - none
+     - 0.18 to 0.22 V
+   * - Wells on vdd, CH2 as PMOS 1u/0.13u
+     - 0.16 to 0.25 V
+     - 0.16 to 0.27 V
+     - 0.17 to 0.22 V
+
+The narrower pair raises its vsg, but the cascodes' vsg falls at fast with
+the wells on tail, so the windows of slow and fast no longer overlap. With
+the pair and its cascodes on a vdd well the body effect lifts the pair's
+sources by 95 mV at fast (0.628 to 0.723 V), and the cascodes' vsg moves
+with the pair's, so a fixed vcas near 0.19 V serves every corner. The cost
+is the tail's headroom: at slow its vsd is 290 mV against a vdsat of
+141 mV with the inputs at 0.4 V.
+
+The body effect also lifts the pair's drains to 0.68 V at slow, where an
+NMOS switch gated from 1.14 V barely conducts. The NMOS CH2 then closed the
+window at slow from above, and a wider, shorter NMOS switch let ngspice find
+a second operating point at slow with the tail at 1.09 V and a channel gain
+of 0.1. CH2 is now ``sabinamp_chopper_p``, four PMOS switches whose pass
+pair conducts while ph is low, in step with the NMOS choppers. At 1u/0.5u
+the PMOS switches cost the pair 12 mV at fast (18.6 mV of margin at
+balance against the saturation row's 20), so they are 1u/0.13u. An off
+switch sees only millivolts across it, so its leakage at the short length
+does not matter.
+
+The first clean-clone run of the channel with these buffers missed the
+locked CMRR row in one sample of ninety: 62.5 dB at fast, sample 14, with
+43 samples below the 80 dB stretch row against 17 before. Each buffer
+turned the input common mode into a differential input error (1.5e-4 and
+5.6e-4 of it in that sample), which the gain of 20 carries to out, while
+A3's quad added little. The attempts on that sample, all read with the
+same mismatch draws, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 34
+
+   * - Change
+     - CMRR
+     - Other effect
+   * - Pair's body on tail instead of vdd
+     - 32.5 dB
+     - the cascodes leave saturation at fast
+   * - Pair 15u/6u, body on tail, vcas lowered to fit
+     - 56.6 dB
+     - fast window 0.14 to 0.165 V
+   * - CH2 switches 4u/0.5u
+     - 63.7 dB
+     - none
+   * - CH1 or CH3 switches ten times wider, second stage 17u/80u
+     - 62.5 dB
+     - none
+   * - Cascodes 40u/4u
+     - 69.0 dB
+     - margin of the inp buffer 52.8 degrees at fast
+   * - Cascodes 20u/2u
+     - 66.5 dB
+     - margin of the inp buffer 56.1 degrees at fast
+   * - Cascodes 20u/2u, nulling resistor 250 kOhm
+     - 66.5 dB
+     - margins 59.0 degrees or more at fast and slow, the design kept
+
+In that sample the first-stage node moved by 9 % of the common mode,
+because the outputs follow it and the second stages' currents change with
+their load. The longer cascodes were the only change that helped. They keep
+the density of the 10u/1u devices, so their vsg and the headroom hold.
+Their larger source capacitance costs margin, which the nulling resistor
+(187 to 250 kOhm) wins back. The fast corner's 30 samples read 66.45 dB at worst
+(``signoff sim signoff/sabinamp.toml cmrr --corner fast --samples 30`` on a
+copy of the tree with these sizes).
+
+19.2 Cascode gate line
+----------------------
+
+vcas is referred to vss. Two replica legs were tried first, each an NMOS
+stack at the second stage's current density less a PMOS diode at a low
+density. With the diode on the vdd well its source sat at 0.37 V, 0.2 V
+below the cascodes' sources, and the extra body effect raised its vsg so
+far that vcas came out near 0.045 V at every corner, with its sink in
+triode. With the diode's body on its own source vcas rose only to 0.13 V.
+The leg that was kept is a copy of iref through rppd. A composite NMOS
+mirror sinks 50 nA from a PMOS diode, a four-unit PMOS mirror feeds 200 nA
+into a 1.0 MOhm rppd resistor (0.5u by 1925u), and a pull-up holds the PMOS
+mirror off in power-down, when the resistor ties vcas to vss. rppd reads
+9 % high at slow and 9 % low at fast, but the mirror's copy moves the other
+way (165 nA at slow, 229 nA at fast), so vcas reads 0.195, 0.176 and
+0.204 V at tt, slow and fast, inside each window. The leg adds 0.3 uW at
+tt.
+
+The headroom bench reads the smallest margin of both buffers' pairs and
+cascodes in each static phase. The figures below are from the clean-clone
+CI run of 2026-12-26, with the 2 um cascodes of section 19.1. Over 30
+samples at fast the smallest margin at the ends is 18.3 mV (sample 3).
+
+=====================================  ==========  ==========  ==========
+Margin over vdsat                      tt          slow        fast
+=====================================  ==========  ==========  ==========
+At balance, both phases                60.3 mV     89.8 mV     33.5 mV
+At the full-scale ends, both phases    49.6 mV     79.0 mV     22.7 mV
+=====================================  ==========  ==========  ==========
+
+At fast the first stage's NMOS top device XMoutt reads about 0 mV of margin
+at one full-scale end, as it did in the plain cell. It is not judged there,
+and its margin at balance (47.8 mV) is in the saturation row.
+
+The cascodes raise the buffers' loaded open-loop gain to 73.6, 75.4 and
+69.1 dB at tt, slow and fast (same CI run), so aol_buffer is met on the
+fifth attempt (section 2).
+
+19.3 Static phases
+------------------
+
+Each phase of a chopped buffer is its own circuit, and a chopper in the
+wrong order inverts one of them (section 16). The stability and headroom
+benches wire the channel from its blocks, as the stability bench always
+has, with a source in series with ph and with phb. The sources add nothing
+in the continuous mode. Set to vdd, they turn ph high and phb low while the
+clock logic rests behind them. The wiring is one include file, and the
+netlist tests hold it to ``spice/sabinamp.spice``. The stability bench
+reads each buffer's margin over all its loop breaks in both phases, and
+the signed gain from each input at 10 Hz with the bridge as the source.
+With ph high the bench reads only the loops through both buffers, which
+set each buffer's margin in the continuous mode, because the buffers'
+loops alone keep more than 120 degrees. The signed gains are read at
+balance. Without mismatch both phases give the same figures, which are
+listed below from the same CI run.
+
+=====================================  ==========  ==========  ==========
+Figure, ph low and ph high             tt          slow        fast
+=====================================  ==========  ==========  ==========
+Margin, inp buffer                     63.96 deg   59.01 deg   67.40 deg
+Margin, inn buffer                     65.00 deg   59.47 deg   70.15 deg
+Signed gain from inp                   19.925      19.940      19.874
+Signed gain from inn                   19.926      19.940      19.874
+=====================================  ==========  ==========  ==========
+
+With the 1 um cascodes and the 187 kOhm nulling resistor the margins were
+58.95, 57.98 and 57.06 degrees at tt, slow and fast (``signoff sim``).
+
+19.4 The chopped gain
+---------------------
+
+``benches/chop.sp`` runs the channel with the core as the kit's cell
+transistors, clk at 1.2 MHz through 1 kOhm with 10 ns edges, and chop
+raised at 0.6 us, so each transient starts from the continuous operating
+point. One transient is run at each full-scale end. The first ph edge comes
+near 2.6 us. Entering the chopped mode lowers the gain by 0.06 to 0.18 %, a
+step that settles with a time constant of 7.2 to 8.5 us, and it has the
+opposite sign at the two ends, so it does not cancel in the gain. The first
+cut averaged from 20.5 us, where less than 0.002 dB of the step is left. To
+keep CI under 30 minutes averaging now starts at 12.2 us, where less than
+0.006 dB is left, and takes out and the bridge voltage at the four strobes
+up to 18.9 us, two in each phase. A run that stops early, or that counts a
+different number of strobes, prints no gain. A slow run with 12 strobes
+from 20 us gave 25.98801 dB, against 25.98814 dB with four from 20.5 us.
+
+The slow corner was closed first, at both ends. The settings tried are
+listed below, where "tight" is gear with reltol 1e-4, abstol 1e-13, vntol
+1e-7 and chgtol 1e-16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 46
+
+   * - Setting
+     - Corner
+     - Outcome
+   * - tight, 2 ns step limit (the shared notes' setting for a 20 us run)
+     - slow
+     - stopped at 1.354 us, a clk falling edge, "timestep too small",
+       trouble at node bp
+   * - header's gear and reltol only, 1 ns limit
+     - slow
+     - stopped at 1.355 us, the same message
+   * - tight with KLU, 2 ns limit
+     - slow
+     - stopped at 0.603 us, the chop edge
+   * - tight, 1 ns limit
+     - slow
+     - ran both ends, 25.98814 dB in 10.8 minutes
+   * - tight, 1 ns limit
+     - tt
+     - ran, 25.97942 dB in 20 minutes, 80 of 155 s of a short run spent
+       factoring the matrix
+   * - tight with KLU, 1.5 ns limit
+     - slow
+     - ran a 7.2 us run no faster than 1 ns
+   * - tight with KLU, 1 ns limit
+     - every corner
+     - ran, the setting kept: 9 to 10 minutes a corner, and within
+       0.00006 dB of the default solver
+
+The figures are listed below from the same CI run. With the 1 um cascodes
+and the window from 20.5 us, ``signoff sim`` had read 25.979, 25.988 and
+25.944 dB at tt, slow and fast.
+
+=====================================  ==========  ==========  ==========
+Figure                                 tt          slow        fast
+=====================================  ==========  ==========  ==========
+Gain between the full-scale ends       25.981 dB   25.989 dB   25.948 dB
+Signed gain at 12.5 C                  19.871      19.892      19.739
+Signed gain at 38.5 C                  19.947      19.963      19.927
+Strobes averaged at each end           4           4           4
+Power, larger of the two ends          9.73 uW     8.91 uW     10.93 uW
+=====================================  ==========  ==========  ==========
+
+The power is averaged over the window's two chop periods at each end, with
+the clock logic and the switch drive included, and the chopped power row
+judges it at tt (11 uW). The first version of this figure printed nothing
+at all: in the transient's plot the name vdd means the supply node's
+vector, so the product became a vector and no figure line was printed.
+The supply is now measured as an average of v(vdd).
+
+19.5 Solver settings for the core
+---------------------------------
+
+The core's flops in reset hold nodes that only leakage defines, and with
+the core in the channel the continuous benches slowed down or stopped.
+
+- The .op and .ac benches need dynamic gmin stepping at every operating
+  point, and the stability bench took 6.5 minutes at tt against 24 s
+  before. Sparse 1.3 reordered the matrix at nearly every frequency point
+  (0.2 s a point). A relative pivot threshold of 1e-2 cut the ac sweep from
+  16 s to 1.5 s and left the margins unchanged to 1e-4 degrees, so the
+  .op and .ac decks set ``pivrel=1e-2``. rshunt of 1 TOhm was nearly as
+  fast, and KLU helped less. With the threshold alone, slow sample 20 of
+  the ac and cmrr benches found no operating point (the second CI run), and
+  with rshunt of 1 TOhm beside it the sample converged, so the .op and .ac
+  decks other than noise set both.
+- The transients stopped with "timestep too small" at pd release, as vddl
+  rose through the header in about 60 ns (function at tt and slow, node bp
+  or a resistor's thermal node). With the tight tolerances, a 100 ns step
+  limit, rshunt of 1 TOhm or a relative pivot threshold of 1e-2 carried
+  them through, the last at half the speed of rshunt. rshunt alone, the
+  tight tolerances alone or with maxord 2 or trapezoidal integration, and
+  a pd ramp broken into 50 ns steps did not. The transient decks set
+  abstol 1e-13, vntol 1e-7, chgtol 1e-16 and rshunt 1e12. The power bench
+  read 9.2216 uW at tt without the shunts and 9.2217 uW with them.
+- The fixture's clk source first had zero amplitude in the continuous
+  mode. A pulse source still breaks the time steps at its edges, so every
+  transient took 6 to 10 times as long (power from about 13 s to 4.5
+  minutes). An idle clk now starts 10 s late, after any run ends.
+
+19.6 Power-down current
+-----------------------
+
+The startup bench runs clk at 1.2 MHz from 140 us to the release at 200
+us, through the window in which the current with pd high is averaged, and
+prints each part's share at the operating point with pd high. At fast the
+current is 30.2 nA against the 50 nA row and the aim of 40 nA: 5.6 nA in
+the header (which feeds the clamp), 3.5 nA in the always-on stage's other
+devices on vdd, and 21.1 nA in the rest of the channel. The CI run read
+1.36, 0.27 and 30.2 nA at tt, slow and fast. The clk window was first
+200 us long in each of the three runs, which took 11.8 minutes at slow; it
+now covers 140 to 200 us, the span that the current is averaged over.
+
+19.7 Open points
+----------------
+
+- In the continuous mode vddl stays on and the core leaks in reset, 7.5 nA
+  at tt and 163 nA at fast. The power row counts it (9.22 uW at tt against
+  8.12 uW before the chopped buffers, whose tail carries half again the
+  plain cell's current).
+- The chopped rows over 30 samples, the settling rows, the noise estimate,
+  the 0.8 MHz record and the chopper fault need the channel with the core
+  in Icarus, whose bench is not written. They stay on the pending list.

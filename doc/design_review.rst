@@ -216,11 +216,11 @@ crossing runs. The design notes give the attempts behind each.
 The chopped mode of the plan was reviewed against the built channel by
 reading and hand calculation, and three repairs of the channel came with
 it. Each case, its fix in the plan and the row or run that covers it are
-given below. The chopped buffers are not yet in the channel (sabinamp
-design notes, section 16), so the rows that cover R13 to R18 are not built
-yet and stand on the pending list. "Scratch run" means a run of the
-channel with both buffers replaced by the chopped cell, made during design
-and not part of the sign-off.
+given below. The chopped buffers have since entered the channel (sabinamp
+design notes, section 19), and the column on coverage gives the rows that
+now run. "Scratch run" means a run made during design and not part of the
+sign-off, and figures marked ``signoff sim`` come from that command on one
+bench at the corners named.
 
 .. list-table::
    :header-rows: 1
@@ -234,13 +234,18 @@ and not part of the sign-off.
      - The first chopper order inverted the buffer in one phase.
      - Two swaps on the signal path (CH1, CH2), and CH3 only exchanges the
        mirror's triode stacks, as in ``sabinamp_opamp_chop``.
-     - The static-phase rows are not built (pending). A scratch run gave a
-       signed gain of 19.93 and 67.2 degrees in both phases at tt.
+     - Own rows chop_gain_inp_ph_low, chop_gain_inn_ph_low,
+       chop_gain_inp_ph_high, chop_gain_inn_ph_high (19.874 at worst, fast, CI run)
+       and chop_pm_buffer_p_ph_high, chop_pm_buffer_n_ph_high (59.0
+       degrees at worst, slow) on the stability bench, every corner. The
+       planted chopper slip is not built (ch2_fault, pending).
    * - R14
      - Switches on the first-stage output cost 9 dB of gain.
      - No switch on the first-stage output or the mirror's gate, and PMOS
        cascodes with CH2 at their sources.
-     - function_chop and the chopped gain spread are not built (pending).
+     - function_chop at every corner with the core as transistors (25.948
+       to 25.989 dB, CI run). The chopped gain spread over 30
+       samples is not built (pending).
    * - R15
      - The charge-injection residual was understated 18 times.
      - Equal minimum-size NMOS switches in CH1, a 0.1 fC budget.
@@ -256,15 +261,15 @@ and not part of the sign-off.
      - The clock logic kept running in power-down.
      - clk gated ahead of every flop while resetn is low, and the core's
        supply cut while pd is high (R21, R22).
-     - Own row chopclk_pd_current with clk running (0.33, 0.040 and
-       9.69 nA at tt, slow and fast from ``signoff sim``).
+     - Own row chopclk_pd_current with clk running (9.42 nA at fast from
+       ``signoff sim``), and pd_current in the channel with clk running
+       (30.2 nA at fast, CI run).
    * - R18
      - The logic's state at a DC operating point was undefined.
      - pd high or chop low holds every flop in asynchronous reset.
      - Rest states of own row chopclk_checks with pd high and with chop
-       low, clk running and stopped. The channel's benches that print ph
-       are not built, because the logic is not yet in the channel
-       (pending).
+       low, clk running and stopped. Every continuous bench of the channel
+       prints ph, which reads at most 21 uV in the CI run.
    * - Repair 1
      - An open iref read as a balanced bridge (out near 0.42 to 0.46 V).
      - ``sabinamp_irefmonitor`` pulls out to vss when the iref pin falls
@@ -284,8 +289,7 @@ and not part of the sign-off.
    * - Repair 3
      - aol_buffer missed at fast (60.9 dB against 66).
      - The chopped buffers' cascodes.
-     - A scratch run gave 67.2 dB at fast with vcas held at 0.20 V. The
-       row stays pending until the chopped buffers are in the channel.
+     - Own row aol_buffer, met at every corner (69.1 dB at fast, CI run).
 
 5. Cases from the review of the split clock logic
 =================================================
@@ -295,9 +299,11 @@ chopped buffers and the clock logic failed to enter the channel. The
 review changed two parts: the clock logic is split at its supply into a
 routed core and a hand-written always-on stage, and the chopped transients
 that cannot afford the core as transistors take its Icarus view. The
-always-on stage and both views of the core are built and proven alone
-(sabinamp design notes, section 18), while the chopped buffers are not yet
-in the channel, so the rows on the channel stand on the pending list.
+always-on stage and both views of the core were first proven alone
+(sabinamp design notes, section 18), and the chopped buffers then entered
+the channel (section 19). The rows on the channel that cover each case are
+given below. Those that need the core in Icarus inside the channel are not
+built and stand on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -315,18 +321,21 @@ in the channel, so the rows on the channel stand on the pending list.
      - high
      - vcas referred to vss, about 30 mV more headroom in the chopped cell
        at fast, and a leg that holds the window left.
-     - Not built. The saturation rows of the chopped buffers
-       (chop_saturation) and function_chop are pending.
+     - The pair and cascodes on a vdd well and CH2 as PMOS switches, and
+       vcas from a copy of iref through rppd (0.176 to 0.204 V). Own rows
+       chop_sat_balance (33.5 mV at worst, fast), chop_sat_end (22.7 mV,
+       fast) and chop_sat_end_mismatch over 30 samples at fast, on the
+       headroom bench in both phases.
    * - R20
      - function_chop ran with the core in Icarus, a view that its locked
        row excludes.
      - high
      - function_chop with the core as transistors at every corner, and the
        Icarus view only for the long chopped runs.
-     - Not built (function_chop pending). The core's transistor view runs
-       at every corner in the chopclk bench, with the slow corner's
-       integration settings closed for the logic alone (gear, 1 ns step
-       limit).
+     - function_chop in the chop bench with the core as transistors at
+       clk of 1.2 MHz, three corners, each about 10 minutes with KLU and a
+       1 ns step limit, closed at slow first (design notes, section 19.4).
+       The Icarus view's long runs in the channel are not built.
    * - R21
      - vddl floats in power-down, so the operating point rests on leakage
        and a gate that senses vddl can conduct.
@@ -334,16 +343,18 @@ in the channel, so the rows on the channel stand on the pending list.
      - An NMOS clamp ties vddl to vss while pd is high, and the vddl
        sensor is enabled by run.
      - chopclk_checks holds vddl below 50 mV with pd high (0.17 to
-       0.21 mV), and chopclk_pd_current the current with clk running. The
-       pd_current row with the logic in the channel is pending
-       (chop_pd_current).
+       0.21 mV), and pd_current in the channel with the core behind its
+       clamped supply and clk running (30.2 nA at fast, CI run).
    * - R22
      - The power-down budget left about 5 nA for the always-on stage.
      - medium
      - Every term budgeted at fast, a stacked long header, short NMOS and
        long PMOS wherever a device is off in power-down.
-     - Own row chopclk_pd_current, 25 nA at every corner (9.69 nA at fast,
-       with each block's share in the design notes, section 18.1).
+     - pd_current at every corner with clk running, which prints the
+       shares at fast: 5.6 nA in the header and clamp, 3.5 nA in the rest
+       of the always-on stage and 21.1 nA in the channel, 30.2 nA in all
+       against the aim of 40 nA. Own row chopclk_pd_current, 25 nA (9.42
+       nA at fast).
    * - R23
      - An RTL divider that never leaves the unknown state passes a
        rest-state check.
@@ -359,5 +370,6 @@ in the channel, so the rows on the channel stand on the pending list.
      - high
      - ph, phb and sample gated in the always-on stage, on vdd, so ph
        rests low and phb high whenever run is low.
-     - chopclk_checks rest states at every corner, and the planted fault
-       phb_on_vddl, caught by chopclk_checks at every corner.
+     - chopclk_checks rest states at every corner, the planted fault
+       phb_on_vddl, caught by chopclk_checks, and pd_current in the
+       channel at every corner.

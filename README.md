@@ -1,10 +1,10 @@
 # sabinamp
 
-sabinamp is a microwatt three-op-amp instrumentation amplifier IP for IHP SG13G2. It reads an NTC thermistor bridge into a slow ADC with a differential gain of 20 (26 dB) and draws 8.12 uW from 1.2 V. The output is ref + 20 (inp - inn), so a ±12 mV bridge around a 0.45 V reference spans 0.21 to 0.69 V into the ADC's 2 pF sampling capacitor.
+sabinamp is a microwatt three-op-amp instrumentation amplifier IP for IHP SG13G2. It reads an NTC thermistor bridge into a slow ADC with a differential gain of 20 (26 dB) and draws 9.22 uW from 1.2 V. The output is ref + 20 (inp - inn), so a ±12 mV bridge around a 0.45 V reference spans 0.21 to 0.69 V into the ADC's 2 pF sampling capacitor. With chop high the input buffers chop at clk / 4, and sample strobes the ADC in the middle of each half period. With chop low the channel is continuous.
 
 ## 1 Block diagram
 
-Two non-inverting buffers (A1, A2) share an R2-R1-R2 network of 19 + 2 + 19 rhigh units, which sets their differential gain to exactly 20. A unity-gain difference amplifier (A3 with a matched quad of 1 MOhm rhigh legs) subtracts their outputs and adds the reference. One mirror tree copies the 200 nA reference into each op-amp at 0.84 of its value (167 nA) and turns the channel off when pd is high. A monitor on the iref pin pulls out below the span when the reference current is missing, so that the ADC never reads a lost reference as a temperature.
+Two non-inverting buffers (A1, A2) share an R2-R1-R2 network of 19 + 2 + 19 rhigh units, which sets their differential gain to exactly 20. A unity-gain difference amplifier (A3 with a matched quad of 1 MOhm rhigh legs) subtracts their outputs and adds the reference. One mirror tree copies the 200 nA reference into each op-amp at 0.84 of its value (167 nA), makes the buffers' cascode gate line vcas, and turns the channel off when pd is high. A monitor on the iref pin pulls out below the span when the reference current is missing, so that the ADC never reads a lost reference as a temperature. The clock core divides clk by 4 on its own supply vddl, which is cut and clamped in power-down, and the always-on stage gates ph, phb and sample with run = chop and not pd.
 
 ```
             +------+ outp                          +-----------+
@@ -18,32 +18,39 @@ Two non-inverting buffers (A1, A2) share an R2-R1-R2 network of 19 + 2 + 19 rhig
        +--->| A2 - |     R2 (19 units)             |           |
  inn ------>| A2 + |-----+------------------------>| nin       |
             +------+ outn                          +-----------+
+               ^ ph, phb, vcas (A1 and A2)
 
- iref, pd ---> bias tree ---> 167 nA to each of A1, A2, A3
+ iref, pd ---> bias tree ---> 167 nA to each of A1, A2, A3, and vcas
+
+                      vddl (cut and clamped while pd is high)
+                       |
+ clk ---------> +-----------+ phase, strobe +--------------+ ---> ph, phb
+                | clock core|-------------->| always-on    | ---> sample
+                | (routed)  |<--------------| stage on vdd |
+                +-----------+    resetn     +--------------+
+ pd, chop ----------------------------------------^
 ```
 
-Every op-amp is the same two-stage Miller cell: a PMOS input pair on an NMOS self-cascoded mirror, an NMOS common-source second stage with a PMOS current-source load, and an rppd nulling resistor of 187 kOhm in series with a 4 pF cap_cmim. The difference amplifier (A3 with its quad) is drawn and extracted, and the other blocks are simulated from their schematics. The cells are listed below.
+A3 is a two-stage Miller cell: a PMOS input pair on an NMOS self-cascoded mirror, an NMOS common-source second stage with a PMOS current-source load, and an rppd nulling resistor of 187 kOhm in series with a 4 pF cap_cmim. A1 and A2 are the same cell with a PMOS cascode pair and three choppers: CH1 on the pair's gates, CH2 between the pair's drains and the cascodes, and CH3 on the mirror's triode stacks. The pair, its cascodes and CH2 sit on a vdd well for headroom. The difference amplifier (A3 with its quad) is drawn and extracted, and the other blocks are simulated from their schematics, the clock core as the kit's standard-cell transistors. The cells are listed below.
 
 | Cell | Files | Contents |
 |---|---|---|
 | sabinamp | spice/sabinamp.spice | the channel, with out joined to fb |
-| sabinamp_opamp | spice/sabinamp_opamp.spice | two-stage Miller op-amp (A1, A2, A3) |
-| sabinamp_bias | spice/sabinamp_bias.spice | mirror tree with power-down |
+| sabinamp_opamp | spice/sabinamp_opamp.spice | two-stage Miller op-amp (A3) |
+| sabinamp_opamp_chop | spice/sabinamp_opamp_chop.spice | the op-amp with PMOS cascodes and three choppers (A1, A2) |
+| sabinamp_chopper | spice/sabinamp_chopper.spice | four NMOS switches that pass or swap two nets (CH1, CH3) |
+| sabinamp_chopper_p | spice/sabinamp_chopper_p.spice | four PMOS switches, the same for the pair's drains (CH2) |
+| sabinamp_bias | spice/sabinamp_bias.spice | mirror tree with power-down, and vcas from a copy of iref through rppd |
 | sabinamp_gainnet | spice/sabinamp_gainnet.spice | R2-R1-R2, 46 kOhm rhigh units |
 | sabinamp_quad | spice/sabinamp_quad.spice | four 1 MOhm rhigh legs with dummies |
 | sabinamp_irefmonitor | spice/sabinamp_irefmonitor.spice | open-iref detector that pulls out low |
 | sabinamp_diffamp | spice/sabinamp_diffamp.spice, layout/sabinamp_diffamp.py | A3 and the quad, out and fb apart, drawn |
-
-The chopped mode's blocks are designed and not yet in the channel, so the channel above is the one that is signed off. The chopped buffer and its chopper are schematics. The clock logic is split at its supply: a core routed from RTL by the kit's OpenROAD flow runs on vddl, which is cut and clamped in power-down, and a hand-written always-on stage on vdd gates ph, phb and sample, so that they rest low, high and low whenever chop is low or pd is high. The core has two views with the same pins, its routed netlist as the kit's standard-cell transistors and the same netlist in Icarus inside ngspice, and two benches run the clock logic alone with each view. The sabinamp design notes, sections 16 and 18, give the chopped cells, the split and why the buffers are not in the channel yet, and `signoff/pending` lists each chopped row and part still open.
-
-| Cell | Files | Contents |
-|---|---|---|
-| sabinamp_opamp_chop | spice/sabinamp_opamp_chop.spice | the op-amp with PMOS cascodes and three choppers, for A1 and A2 |
-| sabinamp_chopper | spice/sabinamp_chopper.spice | four NMOS switches that pass or swap two nets |
 | sabinamp_chopcore | rtl/sabinamp_chopcore.sv, flow/chopcore.sh, spice/sabinamp_chopcore.spice, spice/sabinamp_chopcore.v | clock core on vddl: reset synchroniser, divide by 4 and the strobe; both netlists are generated by flow/gates_to_spice.py from the routed netlist |
 | sabinamp_chopcore_icarus | spice/sabinamp_chopcore_icarus.spice, spice/sabinamp_chopcore_icarus.sv, flow/icarus_cells.py | the core's routed netlist in Icarus inside ngspice (d_cosim), on the kit's cell models made fit for Icarus at build time |
 | sabinamp_chopdrive | spice/sabinamp_chopdrive.spice | always-on stage: run, the header and clamp of vddl, the vddl sensor and resetn, and the gated drivers of ph, phb and sample |
 | sabinamp_chopclk | rtl/sabinamp_chopclk.sv | the whole clock logic for Icarus: the core and a gate-level description of the always-on stage |
+
+The core has two views with the same pins. Every channel bench runs it as the kit's standard-cell transistors, and the clock logic's own benches run it in both views. The chopped rows over 30 samples, the settling rows, the noise estimate and the 0.8 MHz record need the channel with the core in Icarus, whose bench is not written, so they stand in `signoff/pending`. The sabinamp design notes, sections 16, 18 and 19, give the chopped cells, the split clock logic and the changes that brought the chopped buffers into the channel.
 
 The routed core has 13 cells in 313.9 um2 of cell area on a 95 um by 95 um die, with no routing or antenna violation and 478.843 ns and 479.209 ns of setup slack and 0.291 ns and 0.122 ns of hold slack at the slow and fast Liberty corners with a 5 % derate (`make logic`, run once on the committed RTL).
 
@@ -53,55 +60,62 @@ The drawn difference amplifier is 157.5 um by 122.3 um (19269 um2). Its quad sta
 
 ## 2 Results
 
-The table below gives every row of the specification and the project's own rows from one `signoff run` of each configuration. The channel rows come from `signoff run signoff/sabinamp.toml`, in which the difference amplifier is its extracted layout (capacitance only) and A1, A2, the bias tree and the gain network are schematics with estimated wire loads. This view is called "A3 extracted" below. The block row comes from `signoff run signoff/sabinamp_diffamp.toml` on the extracted cell alone, which also passes DRC on the kit's deck and LVS. Each figure is the worst of the typical, slow and fast corners unless a corner is named. The model rows compare the real-number model (model/sabinamp.sv), whose parameters the model bench takes from block runs at each corner, with the channel in the same run. The datasheet, doc/datasheet.rst, gives every row with its margin, the device sizing, the typical curves, the model's parameters and the behaviour outside normal operation.
+The table below gives every row of the specification and the project's own rows from one `signoff run` of each configuration on a clean clone (CI run 2026-12-26). The channel rows come from `signoff run signoff/sabinamp.toml`, in which the difference amplifier is its extracted layout (capacitance only) and A1, A2, the bias tree, the gain network and the clock logic are schematics with estimated wire loads, the clock core as the kit's standard-cell transistors. This view is called "A3 extracted" below. Every continuous row is read with chop low. The block row comes from `signoff run signoff/sabinamp_diffamp.toml` on the extracted cell alone, which also passes DRC on the kit's deck and LVS. Each figure is the worst of the typical, slow and fast corners unless a corner is named. The model rows compare the real-number model (model/sabinamp.sv), whose parameters the model bench takes from block runs at each corner, with the channel in the same run. The datasheet, doc/datasheet.rst, still gives the figures of the channel before the chopped buffers entered it.
 
 | Row | Limit | Result | Worst at | Bench | View |
 |---|---|---|---|---|---|
-| Gain at 10 Hz | 25.6 to 26.4 dB | 25.89 dB (25.89 to 25.97) | fast | ac | A3 extracted |
-| Bandwidth into 2 pF | at least 5 kHz | 13.6 kHz | fast | ac | A3 extracted |
-| Phase margin, inp buffer | at least 55 deg | 69.1 deg | fast | stability | A3 extracted |
-| Phase margin, inn buffer | at least 55 deg | 69.6 deg | fast | stability | A3 extracted |
-| Phase margin, difference amplifier | at least 55 deg | 64.1 deg | fast | stability | A3 extracted |
+| Gain at 10 Hz | 25.6 to 26.4 dB | 25.97 dB (25.97 to 25.99) | fast | ac | A3 extracted |
+| Bandwidth into 2 pF | at least 5 kHz | 19.1 kHz | fast | ac | A3 extracted |
+| Phase margin, inp buffer | at least 55 deg | 59.0 deg | slow | stability | A3 extracted |
+| Phase margin, inn buffer | at least 55 deg | 59.5 deg | slow | stability | A3 extracted |
+| Phase margin, difference amplifier | at least 55 deg | 64.2 deg | fast | stability | A3 extracted |
 | Phase margin, difference amplifier alone | at least 55 deg | 65.3 deg | fast | diffamp_loop | extracted |
-| CMRR at 100 Hz, 30 samples a corner | at least 65 dB | 73.7 dB | fast, sample 9 | cmrr | A3 extracted |
-| Offset sigma, 30 samples | at most 1.5 mV | 0.50 mV | tt | offset | A3 extracted |
-| Power | at most 12 uW | 8.12 uW | tt | power | A3 extracted |
-| Noise at 1 kHz | at most 300 nV/rtHz | 200 nV/rtHz | tt | noise | A3 extracted |
-| Full-scale sweep gain, typical | 25.6 to 26.4 dB | 25.95 dB | tt | function | A3 extracted |
-| Full-scale sweep gain | 25.6 to 26.4 dB | 25.88 dB | fast | function | A3 extracted |
-| Start-up after pd release | at most 500 us | 72.5 us | fast | startup | A3 extracted |
-| Model gain against transistors | at most 0.2 dB | 0.0009 dB | fast | model | model and A3 extracted |
-| Noise, stretch | at most 150 nV/rtHz | 200 nV/rtHz, missed | tt | noise | A3 extracted |
-| CMRR, stretch | at least 80 dB | 73.7 dB, missed | fast | cmrr | A3 extracted |
+| CMRR at 100 Hz, 30 samples a corner | at least 65 dB | 66.5 dB | fast, sample 14 | cmrr | A3 extracted |
+| Offset sigma, 30 samples | at most 1.5 mV | 0.54 mV | tt | offset | A3 extracted |
+| Power | at most 12 uW | 9.22 uW | tt | power | A3 extracted |
+| Noise at 1 kHz | at most 300 nV/rtHz | 194 nV/rtHz | tt | noise | A3 extracted |
+| Full-scale sweep gain, typical | 25.6 to 26.4 dB | 25.99 dB | tt | function | A3 extracted |
+| Full-scale sweep gain | 25.6 to 26.4 dB | 25.96 dB | fast | function | A3 extracted |
+| Start-up after pd release | at most 500 us | 53.3 us | fast | startup | A3 extracted |
+| Model gain against transistors | at most 0.2 dB | 0.0002 dB | fast | model | model and A3 extracted |
+| Chopped full-scale gain, clk 1.2 MHz | 25.6 to 26.4 dB | 25.95 dB (25.95 to 25.99) | fast | chop | A3 extracted |
+| Noise, stretch | at most 150 nV/rtHz | 194 nV/rtHz, missed | tt | noise | A3 extracted |
+| CMRR, stretch | at least 80 dB | 66.5 dB, missed | fast, sample 14 | cmrr | A3 extracted |
 
 The own rows guard the design aims and the cases in which a broken channel would meet the rows above. They come from the same run of the channel. The model's rows judge the real-number model, whose parameters come from block decks with A3 extracted.
 
 | Own row | Limit | Result | Worst at | Bench | View |
 |---|---|---|---|---|---|
-| Signed gain at each full-scale end | 19.06 to 20.89 | 19.58 and 19.77 | fast | function | A3 extracted |
-| Settled output at each end after release | 19.06 to 20.89 | 19.58 and 19.77 | fast | startup | A3 extracted |
-| Current with pd high | at most 50 nA | 16.4 nA | fast | startup | A3 extracted |
-| Saturation margin | at least 20 mV | 32.6 mV | fast | ac | A3 extracted |
-| Saturation margin, 30 samples | at least 0 mV | 27.9 mV | fast, sample 24 | ac | A3 extracted |
-| Gain at 3 sigma, 30 samples a corner | 25.6 to 26.4 dB | 25.751 to 26.110 dB | fast | ac | A3 extracted |
+| Signed gain at each full-scale end | 19.06 to 20.89 | 19.77 and 19.96 | fast | function | A3 extracted |
+| Settled output at each end after release | 19.06 to 20.89 | 19.77 and 19.96 | fast | startup | A3 extracted |
+| Current with pd high, clk running | at most 50 nA | 30.2 nA | fast | startup | A3 extracted |
+| Saturation margin | at least 20 mV | 32.5 mV | fast | ac | A3 extracted |
+| Saturation margin, 30 samples | at least 0 mV | 29.0 mV | fast, sample 12 | ac | A3 extracted |
+| Gain at 3 sigma, 30 samples a corner | 25.6 to 26.4 dB | 25.853 to 26.096 dB | fast | ac | A3 extracted |
 | First-stage output | at least 0.2 V | 0.344 V | fast | ac | A3 extracted |
-| Loaded open-loop gain, buffers | at least 66 dB | 60.9 dB, missed | fast | ac | A3 extracted |
+| Loaded open-loop gain, buffers | at least 66 dB | 69.1 dB | fast | ac | A3 extracted |
 | Loaded open-loop gain, difference amplifier | at least 66 dB | 68.1 dB | fast | ac | A3 extracted |
-| Lowest unity-gain frequency | at least 200 kHz | 244 kHz | fast | ac | A3 extracted |
+| Lowest unity-gain frequency | at least 200 kHz | 262 kHz | fast | ac | A3 extracted |
 | Thermal noise of R1, input-referred | at least 20 nV/rtHz | 38.1 nV/rtHz | tt | noise | A3 extracted |
-| Noise of A1's Rz, input-referred | above 0.001 nV/rtHz | 0.15 nV/rtHz | tt | noise | A3 extracted |
-| Model's own gain at 10 Hz | 25.6 to 26.4 dB | 25.89 dB (25.89 to 25.97) | fast | model | model |
+| Noise of A1's Rz, input-referred | above 0.001 nV/rtHz | 0.12 nV/rtHz | tt | noise | A3 extracted |
+| Model's own gain at 10 Hz | 25.6 to 26.4 dB | 25.97 dB (25.97 to 25.99) | fast | model | model |
 | Failed checks of the model's full bridge sweep | 0 | 0 | every corner | model | model |
-| Lowest output over the bridge sweep, -20 to 85 C | at most 0.21 V | 0.075 V | fast | overdrive | A3 extracted |
-| Highest output over the bridge sweep | at least 0.69 V | 1.057 V | fast | overdrive | A3 extracted |
-| Largest fall of out between 0.5 C points | at most 1 mV | 0.032 mV | slow | overdrive | A3 extracted |
-| Recovery from overdrive to 1 mV | at most 200 us | 77.8 us | fast | overdrive | A3 extracted |
+| Lowest output over the bridge sweep, -20 to 85 C | at most 0.21 V | 0.073 V | fast | overdrive | A3 extracted |
+| Highest output over the bridge sweep | at least 0.69 V | 1.102 V | fast | overdrive | A3 extracted |
+| Largest fall of out between 0.5 C points | at most 1 mV | 0.034 mV | slow | overdrive | A3 extracted |
+| Recovery from overdrive to 1 mV | at most 200 us | 57.6 us | fast | overdrive | A3 extracted |
 | Highest out from 500 us after release, iref removed | at most 0.21 V | 0.53 mV | fast | iref_open | A3 extracted |
 | Failed checks of the clock logic | 0 | 0 | every corner | chopclk | schematic, core as kit cells |
-| Clock logic's current with pd high, clk running | at most 25 nA | 9.69 nA | fast | chopclk | schematic, core as kit cells |
+| Clock logic's current with pd high, clk running | at most 25 nA | 9.42 nA | fast | chopclk | schematic, core as kit cells |
 | Failed checks of the clock logic, core in Icarus | 0 | 0 | tt | chopclk_icarus | schematic, core in Icarus |
+| Signed gain from inp and from inn, ph low and ph high | 19.06 to 20.89 | 19.87 | fast | stability | A3 extracted |
+| Phase margin of each buffer, ph high | at least 55 deg | 59.0 deg | slow | stability | A3 extracted |
+| Pairs' and cascodes' margin at balance, both phases | at least 20 mV | 33.5 mV | fast | headroom | A3 extracted |
+| The same at both full-scale ends | at least 0 mV | 22.7 mV | fast | headroom | A3 extracted |
+| The same at the ends, 30 samples | at least 0 mV | 18.3 mV | fast, sample 3 | headroom | A3 extracted |
+| Chopped power, clk 1.2 MHz | at most 11 uW | 9.73 uW | tt | chop | A3 extracted |
 
-The last three rows hold the clock logic alone, with the always-on stage as transistors and the core in each of its views (sabinamp design notes, section 18). The row before them came with the iref monitor. The current with pd high is 16.4 nA at fast with the monitor in place, and the other figures of both tables did not move at the precision shown (sabinamp design notes, section 15).
+The current with pd high at fast splits into 5.6 nA in the header and clamp of the core's supply, 3.5 nA in the rest of the always-on stage and 21.1 nA in the rest of the channel, as the startup bench prints at the operating point (30.2 nA in all). The stretch CMRR row is missed in 34 of 90 samples. The clock logic's own rows hold it alone, with the always-on stage as transistors and the core in each of its views (sabinamp design notes, section 18). The chopped buffers' rows and the changes that they needed are in the sabinamp design notes, section 19.
 
 The drawn block's own figures are listed below. Area and wiring capacitance come from the lvs and pex checks of `signoff run signoff/sabinamp_diffamp.toml`, and the kit rules from `make kit-rules` (tests/kit_rules.py on the built GDS).
 
@@ -132,4 +146,4 @@ The project's tests, the kit-rule figures of the drawn block and the whole sign-
 make test
 ```
 
-`make model-check`, which `make test` also runs, runs the model's gain, recovery and full bridge sweep testbenches in Icarus on the model's typical defaults. `make plots` draws the datasheet's typical curves, and `make records` runs the recorded cases outside normal operation (ADC reconnect, pd pulse, supply ramp, open iref), both outside CI. `make pair-noise` repeats the one-device noise run of the input pair. `make crossings` runs the channel's ac, stability, startup and function benches and the difference amplifier's loop bench at the crossings of the supply, temperature and passive corners, outside CI, and doc/crossings.rst gives their figures. `make logic` runs the kit's stock OpenROAD flow on the clock core (slow and fast Liberty) and writes its routed netlist into spice/sabinamp_chopcore.spice and spice/sabinamp_chopcore.v, outside CI. `make icarus` compiles the core's Icarus view into build/icarus, and `make sim` and `make test` run it first. `.ci/run` installs what the tests need and calls `make test`, which took 11.5 and 13 minutes in two runs on a clean clone with eight cores.
+`make model-check`, which `make test` also runs, runs the model's gain, recovery and full bridge sweep testbenches in Icarus on the model's typical defaults. `make plots` draws the datasheet's typical curves, and `make records` runs the recorded cases outside normal operation (ADC reconnect, pd pulse, supply ramp, open iref), both outside CI. `make pair-noise` repeats the one-device noise run of the input pair. `make crossings` runs the channel's ac, stability, startup and function benches and the difference amplifier's loop bench at the crossings of the supply, temperature and passive corners, outside CI, and doc/crossings.rst gives their figures. `make logic` runs the kit's stock OpenROAD flow on the clock core (slow and fast Liberty) and writes its routed netlist into spice/sabinamp_chopcore.spice and spice/sabinamp_chopcore.v, outside CI. `make icarus` compiles the core's Icarus view into build/icarus, and `make sim` and `make test` run it first. `.ci/run` installs what the tests need and calls `make test`, which took 29.1 minutes (1746 s) on a clean clone with eight cores in the run that the results above come from. The chopped gain bench alone takes 7 to 8 minutes a corner, and the planted faults about 14 minutes.
