@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* chop.sp    full-scale bridge gain in the chopped mode
+* chop.sp    chopped full-scale gain and power, core as transistors
 * ----------------------------------------------------------------------------
 
 .include spice/sabinamp.spice
