@@ -39,9 +39,10 @@ XMa3_3    a3_s2 mirror_gate vss   vss sg13_lv_nmos w=1.7u l=10u
 * vcas is a copy of iref through a poly resistor, so it is referred to vss.
 * With the pair and cascodes on a vdd well, the chopped buffers keep every
 * pair and cascode saturated at both full-scale ends for vcas from 0.165 to
-* 0.225 V at fast, and over a wider window at tt and slow. rppd spreads by
-* about 9 % either way over the corners, so vcas sits near 0.205 V at tt,
-* 0.187 V at fast and 0.224 V at slow.
+* 0.225 V at fast, and over a wider window at tt and slow. rppd reads 9 %
+* high at slow and 9 % low at fast, but the copy moves the other way (165 nA
+* at slow, 229 nA at fast), so vcas is 0.195 V at tt, 0.176 V at slow and
+* 0.204 V at fast.
 XMv_c     pbias cascode_gate v_c   vss sg13_lv_nmos w=0.5u l=4u  ; as the output legs' cascodes
 XMv_1     v_c   mirror_gate  v_s1  vss sg13_lv_nmos w=0.5u l=10u ; the reference's composite at 0.5u of 2u, 50 nA
 XMv_2     v_s1  mirror_gate  v_s2  vss sg13_lv_nmos w=0.5u l=10u
