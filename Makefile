@@ -132,12 +132,13 @@ plots: layout
 # ----------------------------------------------------------------------------
 # One run of each bench at each corner, without mismatch. The records have
 # no rows, so a run fails the target when signoff stops on an error or the
-# bench prints no figures. The ngspice log of each run is kept beside it.
+# bench prints no figures. The logs of each run (run.log of a deck, the
+# command's and its ngspice runs' logs of a command bench) are kept beside it.
 
-RECORDS        := adc_reconnect pd_toggle supply_ramp iref_open_long
+RECORDS        := adc_reconnect pd_toggle supply_ramp iref_open_long chop_clk_low
 RECORD_CORNERS := tt slow fast
 
-records: layout
+records: layout icarus
 	mkdir -p build/records
 	@failed=0; \
 	for corner in $(RECORD_CORNERS); do \
@@ -150,7 +151,8 @@ records: layout
 	      echo "records: $$bench at $$corner gave no figures"; failed=1; \
 	    fi; \
 	    folder=$$(sed -n 's/.*runs in \(\S*\)$$/\1/p' $$log); \
-	    cp $$folder/$$bench/$$corner/run.log build/records/$$bench.$$corner.ngspice.log || failed=1; \
+	    logs=$$(ls $$folder/$$bench/$$corner/*.log 2>/dev/null) || { echo "records: $$bench at $$corner left no log"; failed=1; }; \
+	    for run_log in $$logs; do cp $$run_log build/records/$$bench.$$corner.$$(basename $$run_log); done; \
 	  done; \
 	done; \
 	exit $$failed

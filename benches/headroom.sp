@@ -19,6 +19,10 @@ rpd  pds pd 10k
 .option pivrel=1e-2 rshunt=1e12
 
 .control
+* The hold level is taken once, from .csparam, into a variable: after an ac
+* analysis the name vdd reads the supply node's small-signal voltage, 0, and
+* an alter to it left ph low in the ph-high phase.
+set hold_v = "$&vdd"
 * phase 0: ph low, the continuous mode, held by the clock logic
 * phase 1: ph high, held by the series sources with the logic at rest
 foreach temp_ntc 25 12.5 38.5
@@ -28,8 +32,8 @@ foreach temp_ntc 25 12.5 38.5
   * reset drops an alter, so each temperature starts in phase 0
   foreach phase 0 1
     if $phase = 1
-      alter vhold_ph  dc = vdd
-      alter vhold_phb dc = vdd
+      alter vhold_ph  dc = $hold_v
+      alter vhold_phb dc = $hold_v
     end
     op
     let bridge_mv = 1000*(v(inp)-v(inn))

@@ -19,12 +19,21 @@ rpd  pds pd 10k
 .option pivrel=1e-2 rshunt=1e12
 
 .control
+* The hold level is taken once, from .csparam, into a variable: after an ac
+* analysis the name vdd reads the supply node's small-signal voltage, 0, and
+* an alter to it left ph low in the ph-high phase.
+set hold_v = "$&vdd"
 let pm_buffer_p_deg = 1000
 let pm_buffer_n_deg = 1000
 let pm_diffamp_deg  = 1000
 let pm_buffer_p_high_deg = 1000
 let pm_buffer_n_high_deg = 1000
-let loops_measured  = 0
+* loops with a crossing, a count for each figure
+let loops_p = 0
+let loops_n = 0
+let loops_diff = 0
+let loops_p_high = 0
+let loops_n_high = 0
 
 * phase 0: ph low, the continuous mode, held by the clock logic
 * phase 1: ph high, held by the series sources with the logic at rest
@@ -35,8 +44,8 @@ foreach temp_ntc 25 12.5 38.5
   * reset drops an alter, so each temperature starts in phase 0
   foreach phase 0 1
     if $phase = 1
-      alter vhold_ph  dc = vdd
-      alter vhold_phb dc = vdd
+      alter vhold_ph  dc = $hold_v
+      alter vhold_phb dc = $hold_v
     end
     op
     let bridge_mv = 1000*(v(inp)-v(inn))
@@ -137,34 +146,54 @@ foreach temp_ntc 25 12.5 38.5
         let loop_db = db(loop_gain)
         let loop_deg = 180/pi*cph(loop_gain)
 
-        * a failed measure keeps its old value, so clear it first
-        unlet fu phase_fu pm
-        meas ac fu when loop_db=0 fall=1
-        meas ac phase_fu find loop_deg at=fu
-        let pm = 180+phase_fu
-        * fold into -180..180, since cph may start a turn away
-        let pm = pm - 360*floor((pm+180)/360)
-        echo "phase $phase, loop $loop at NTC $temp_ntc C: unity at $&fu Hz, margin $&pm deg"
-        * This line fails when pm is missing, so a loop without a crossing
-        * is not counted and no figure is printed.
-        let loops_measured = loops_measured + 1 + 0*pm
-
-        if $phase = 0
-          if ($loop = 1 | $loop = 3) & pm < pm_buffer_p_deg
-            let pm_buffer_p_deg = pm
-          end
-          if ($loop = 2 | $loop = 4) & pm < pm_buffer_n_deg
-            let pm_buffer_n_deg = pm
-          end
-          if $loop = 5 & pm < pm_diffamp_deg
-            let pm_diffamp_deg = pm
-          end
+        * The crossing is measured only where the loop gain is above 0 dB
+        * somewhere and below it at 10 MHz, so that a falling crossing
+        * exists and no measure fails. A loop without one is not counted,
+        * and the figure that it belongs to is not printed below.
+        let last = length(loop_db) - 1
+        if vecmax(loop_db) <= 0 | loop_db[last] >= 0
+          echo "phase $phase, loop $loop at NTC $temp_ntc C: no crossing of 0 dB"
         else
-          if ($loop = 1 | $loop = 3) & pm < pm_buffer_p_high_deg
-            let pm_buffer_p_high_deg = pm
-          end
-          if ($loop = 2 | $loop = 4) & pm < pm_buffer_n_high_deg
-            let pm_buffer_n_high_deg = pm
+          * a failed measure keeps its old value, so clear it first
+          unlet fu phase_fu pm
+          meas ac fu when loop_db=0 fall=1
+          meas ac phase_fu find loop_deg at=fu
+          let pm = 180+phase_fu
+          * fold into -180..180, since cph may start a turn away
+          let pm = pm - 360*floor((pm+180)/360)
+          echo "phase $phase, loop $loop at NTC $temp_ntc C: unity at $&fu Hz, margin $&pm deg"
+          if $phase = 0
+            if $loop = 1 | $loop = 3
+              let loops_p = loops_p + 1
+              if pm < pm_buffer_p_deg
+                let pm_buffer_p_deg = pm
+              end
+            end
+            if $loop = 2 | $loop = 4
+              let loops_n = loops_n + 1
+              if pm < pm_buffer_n_deg
+                let pm_buffer_n_deg = pm
+              end
+            end
+            if $loop = 5
+              let loops_diff = loops_diff + 1
+              if pm < pm_diffamp_deg
+                let pm_diffamp_deg = pm
+              end
+            end
+          else
+            if $loop = 3
+              let loops_p_high = loops_p_high + 1
+              if pm < pm_buffer_p_high_deg
+                let pm_buffer_p_high_deg = pm
+              end
+            end
+            if $loop = 4
+              let loops_n_high = loops_n_high + 1
+              if pm < pm_buffer_n_high_deg
+                let pm_buffer_n_high_deg = pm
+              end
+            end
           end
         end
       end
@@ -172,10 +201,23 @@ foreach temp_ntc 25 12.5 38.5
   end
 end
 
-if loops_measured = 21
-  print pm_buffer_p_deg pm_buffer_n_deg pm_diffamp_deg pm_buffer_p_high_deg pm_buffer_n_high_deg
-else
-  echo "error: the loop crossed 0 dB in only $&loops_measured of 21 breaks"
+* Each margin is printed only when every loop that it takes crossed 0 dB
+* (6, 6, 3, 3 and 3 breaks), so a missing crossing leaves its row with no
+* value, which fails, while the other rows keep theirs.
+if loops_p = 6
+  print pm_buffer_p_deg
+end
+if loops_n = 6
+  print pm_buffer_n_deg
+end
+if loops_diff = 3
+  print pm_diffamp_deg
+end
+if loops_p_high = 3
+  print pm_buffer_p_high_deg
+end
+if loops_n_high = 3
+  print pm_buffer_n_high_deg
 end
 .endc
 .end

@@ -23,24 +23,35 @@ FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)\s+=\s+([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\
 
 def assemble(bench, standin, edits=(), cell="sabinamp"):
     """The bench deck with the cell replaced by a stand-in from tests/cases, and its
-    shared bench files written in, so that edits reach them."""
+    shared bench files written in, so that edits reach them. The channel with its
+    core in Icarus, cell "sabinamp_icarus", is the bench file channel_icarus.inc."""
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    deck = [lines[0], HEADER.rstrip()]
-    for line in lines[1:]:
-        if line.startswith(f".include spice/{cell}.spice"):
-            line = f".include {CASES / standin}"
-        elif line.startswith(".include spice/"):
-            continue
-        elif line.startswith(".include benches/"):
-            deck.extend((ROOT / line.split()[1]).read_text().splitlines())
-            continue
-        deck.append(line)
-    text = "\n".join(deck) + "\n"
+    text = "\n".join([lines[0], HEADER.rstrip(), *expand(lines[1:], standin, cell)]) + "\n"
     for old, new in edits:
         if old not in text:
             raise ValueError(f"edit does not apply: {old!r}")
         text = text.replace(old, new)
     return text
+
+
+def expand(lines, standin, cell):
+    """Lines with the cell's file replaced by the stand-in, the other cells' files
+    dropped and the shared bench files written in, at any depth."""
+    stand_for = {f".include spice/{cell}.spice"}
+    if cell == "sabinamp_icarus":
+        stand_for.add(".include benches/channel_icarus.inc")
+    deck = []
+    for line in lines:
+        if line.strip() in stand_for:
+            deck.append(f".include {CASES / standin}")
+        elif line.startswith(".include spice/"):
+            continue
+        elif line.startswith(".include benches/"):
+            included = (ROOT / line.split()[1]).read_text().splitlines()
+            deck.extend(expand(included, standin, cell))
+        else:
+            deck.append(line)
+    return deck
 
 
 def run(bench, standin, folder, edits=(), cell="sabinamp"):

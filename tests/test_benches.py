@@ -68,14 +68,23 @@ def test_diffamp_loop_margin_of_a_two_pole_loop(tmp_path, slope):
     assert figures["pm_deg"] == pytest.approx(min(margins), abs=0.3), output
 
 
-# worst of the three bridge settings, with the largest leak last or in the middle
+# worst of the three bridge settings, with the largest leak last or in the middle;
+# a stand-in has no always-on stage, so its shares at the operating point read 0
+
+PD_SHARES = [
+    ("let pd_header_na = 1e9*@n.xdut.xdrive.xmheader_1.nsg13_lv_pmos[ids]",
+     "let pd_header_na = 0"),
+    ("let pd_always_on_na = pd_always_on_na + 1e9*@n.xdut.xdrive.{$dev}.nsg13_lv_pmos[ids]",
+     "let pd_always_on_na = 0"),
+]
+
 
 @pytest.mark.parametrize("standin, leak", [
     ("standin_gain.spice", lambda vin: (vin + 0.05) / 0.05),
     ("standin_inverted.spice", lambda vin: (0.05 - vin) / 0.05),
 ])
-def test_startup_keeps_the_worst_pd_current(tmp_path, standin, leak):
-    figures, output = run("startup", standin, tmp_path)
+def test_pd_keeps_the_worst_pd_current(tmp_path, standin, leak):
+    figures, output = run("pd", standin, tmp_path, PD_SHARES)
     worst_na = 1e3 * max(leak(bridge_input(t)) for t in (25, 12.5, 38.5))
     assert figures["pd_current_na"] == pytest.approx(worst_na, rel=0.01), output
 
@@ -350,3 +359,35 @@ def test_chopclk_fails_when_the_sequence_is_cut_short(tmp_path):
                           **CHOPCLK)
     assert "wake_half_pct" not in figures
     assert "error" in output.lower()
+
+
+# chopped offset bench: offset, ripple and split at the strobes, core in Icarus.
+# KLU stops with "out of memory" on the stand-in's few nodes, so these runs
+# take ngspice's default solver; the ripple is read to 1 %, as the solver
+# overshoots ph's 50 ns edges by about 0.5 %.
+
+CHOPPED = [(".option method=gear reltol=1e-3 klu", ".option method=gear reltol=1e-3")]
+
+
+def test_chop_offset_reads_offset_ripple_and_split(tmp_path):
+    figures, output = run("chop_offset", "standin_chopped.spice", tmp_path, CHOPPED,
+                          cell="sabinamp_icarus")
+    assert figures["offset_mv"] == pytest.approx(0.3, abs=1e-3), output
+    assert figures["ripple_mv"] == pytest.approx(2.0, abs=0.02), output
+    assert figures["split_mv"] == pytest.approx(2.0, abs=0.01), output
+    assert figures["drift_uv"] == pytest.approx(0.0, abs=1.0), output
+
+
+def test_chop_offset_fails_on_an_unknown_core_output(tmp_path):
+    figures, output = run("chop_offset", "standin_chopped_unknown.spice", tmp_path, CHOPPED,
+                          cell="sabinamp_icarus")
+    assert "offset_mv" not in figures and "ripple_mv" not in figures
+    assert "a core output was unknown" in output
+
+
+def test_chop_offset_fails_with_a_strobe_missing(tmp_path):
+    edits = CHOPPED + [("let avg_to   = avg_from + 8*period", "let avg_to   = avg_from + 6*period")]
+    figures, output = run("chop_offset", "standin_chopped.spice", tmp_path, edits,
+                          cell="sabinamp_icarus")
+    assert "offset_mv" not in figures
+    assert "3 strobes in the window, not 4" in output

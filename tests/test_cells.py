@@ -69,6 +69,15 @@ def test_block_wiring_matches_the_channel():
         channel_view(deck_rest + deck_caps, probes)
 
 
+def test_icarus_channel_matches_the_channel():
+    channel = read_cells([ROOT / "spice" / "sabinamp.spice"])["sabinamp"]
+    icarus = parse((ROOT / "benches" / "channel_icarus.inc").read_text())["sabinamp_icarus"]
+    assert icarus["ports"] == channel["ports"]
+    renamed = [(n, nodes, "sabinamp_chopcore" if m == "sabinamp_chopcore_icarus" else m, p)
+               for n, nodes, m, p in icarus["elements"]]
+    assert channel_view(renamed, {}) == channel_view(channel["elements"], {})
+
+
 @pytest.mark.parametrize("case, fault", [
     ("m_on_own_cell.spice", "m= on the project's own"),
     ("short_channel.spice", "L 0.1 um outside"),

@@ -6,6 +6,7 @@
 
 .subckt sabinamp vdd vss inp inn ref out iref pd clk chop sample
 vph     ph     vss   0 ; the clock logic's phase line, at rest
+vphb    phb    vss   {vdd} ; its complement, at rest
 rsample sample vss   1meg ; the strobe, at rest
 bgain  target vss v = v(pd) < 0.6 ? v(ref) - 20*(v(inp)-v(inn)) : v(ref)
 rgain  target out 1meg
