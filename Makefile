@@ -8,8 +8,8 @@ SHELL       := /bin/bash
 PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac stability headroom cmrr offset power noise function startup overdrive model iref_open \
-           chopclk chopclk_icarus chop
+BENCHES := ac stability headroom cmrr offset power noise function startup pd overdrive model iref_open \
+           chopclk chopclk_icarus chop chop_offset chop_settle chop_spread
 
 .PHONY: sim pair-noise crossings records plots layout layout-picture test unit model-check kit-rules signoff \
         logic icarus

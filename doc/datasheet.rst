@@ -15,11 +15,15 @@ when pd is high. A monitor on the iref pin pulls out below the output span
 when the reference current is missing. The channel drew 8.12 uW from
 1.2 V at the typical corner (full run).
 
-The figures, curves and sizes in this datasheet are those of the channel
-before its input buffers became the chopped ``sabinamp_opamp_chop``. The
-README's results table gives every row of the current channel from its
-latest clean-clone run, and the sabinamp design notes, section 19, give the
-changes. This datasheet is not yet revised for them.
+The pins (section 2), the operating conditions (section 3) and the
+chopped mode's figures measured so far (section 4.4) are those of the
+current channel, whose input buffers are the chopped
+``sabinamp_opamp_chop`` and whose clock logic divides clk by 4. The other
+figures, curves and sizes are those of the channel before the chopped
+buffers entered it. The README's results table gives every row of the
+current channel from its latest clean-clone run, and the sabinamp design
+notes, section 19, give the changes. The rest of this datasheet, with the
+chopped mode's full section, is not yet revised for them.
 
 The block diagram is shown below. The buffers' outputs outp and outn drive
 the quad's pin and nin legs, and A3 adds ref. out is joined to the top of
@@ -69,6 +73,13 @@ ref        input      0.45 V, driven from at most 100 Ohm
 out        output     0.21 to 0.69 V over full scale, into 2 pF
 iref       input      200 nA sourced into the pin from vdd
 pd         input      power-down, active high, full swing on vdd
+clk        input      0.8 to 1.2 MHz, full swing on vdd; may run while pd
+                      is high or chop is low
+chop       input      high: chopped mode (fchop = clk / 4); low: continuous
+                      mode, ph held low
+sample     output     ADC strobe in the chopped mode, rising in the middle
+                      of each half period of ph; low in the continuous mode
+                      and while pd is high
 =========  =========  ====================================================
 
 3. Operating conditions
@@ -89,6 +100,9 @@ inp, inn                    common mode 0.40 V, differential ±12 mV full
                             scale, from a bridge of 100 kOhm arms
 out load                    2 pF, the ADC's sampling capacitor
 pd                          0 V in operation, vdd in power-down
+clk                         0.8 to 1.2 MHz in the chopped mode, 10 ns
+                            edges through 1 kOhm in the benches
+chop                        static in each mode; vdd for the chopped mode
 ==========================  ==============================================
 
 The corners are tt (1.20 V, 27 C), slow (ss, 1.14 V, -20 C, resistors and
@@ -375,6 +389,84 @@ LVS                                                          50 devices and 8 po
 Largest N+ distance to a substrate tie (LU.b, 20 um)         14.6 um
 Wide-line spacing violations, Metal1 to Metal5, TopMetal2    0
 ===========================================================  ==================
+
+4.4 Chopped mode, figures measured so far
+-----------------------------------------
+
+The chopped mode's figures measured so far are listed below. The chopped
+gain and power come from the full run with the clock core as the kit's
+standard-cell transistors, the offset, ripple, gain spread and settling
+from benches with the core's routed netlist in Icarus, and the noise from
+``.noise`` in the continuous mode, as an estimate. Each figure names its
+run: "full run" is here the clean-clone CI run at 23062f3, and ``signoff
+sim`` is that command on the one bench at each corner without mismatch.
+clk is 1.2 MHz (fchop 300 kHz) unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 42 18 22 18
+
+   * - Figure
+     - Limit
+     - Result
+     - Run
+   * - Gain between the full-scale ends
+     - 25.6 to 26.4 dB
+     - 25.948 to 25.989 dB
+     - full run, chop bench
+   * - Gain between the ends at clk 0.8 MHz
+     - none
+     - 25.982, 25.990, 25.951 dB at tt, slow, fast
+     - ``signoff sim records/sabinamp.toml chop_clk_low``
+   * - Gain at 3 sigma, 30 samples, fast
+     - 25.6 to 26.4 dB
+     - 25.830 to 26.067 dB
+     - full run, chop_spread bench
+   * - Input offset sigma at the strobes, 30 samples, tt
+     - at most 0.1 mV
+     - 0.0468 mV
+     - full run, chop_offset bench
+   * - Ripple at out, peak to peak, worst of 30 samples, tt
+     - at most 8 mV
+     - 3.04 mV
+     - full run, chop_offset bench
+   * - Power, tt
+     - at most 11 uW
+     - 9.73 uW
+     - full run, chop bench
+   * - Noise at 1 kHz, estimate from .noise, tt
+     - at most 130 nV/rtHz
+     - 110.4 nV/rtHz
+     - full run, noise bench
+   * - Signed gain of each buffer path, ph held low and high
+     - 19.06 to 20.89
+     - 19.874 at worst, fast
+     - full run, stability bench
+   * - Phase margin of each buffer, ph held high
+     - at least 55 deg
+     - 59.0 deg at worst, slow
+     - full run, stability bench
+   * - Settling to 1 mV at the strobes after chop toggles
+     - at most 500 us
+     - 2.84 us at every corner
+     - ``signoff sim``, chop_settle bench
+   * - Settling to 1 mV after a 10 us pd pulse, chopped
+     - at most 500 us
+     - 41.3, 35.4, 51.3 us at tt, slow, fast
+     - ``signoff sim``, chop_settle bench
+   * - Current with pd high, clk running
+     - at most 50 nA
+     - 30.2 nA at fast
+     - full run, pd bench
+
+The offset is the mean of out - ref at two strobes of each phase, divided
+by 20, less the bridge voltage. The two phases' strobes differ by up to
+86 % of the ripple (2.37 mV at the largest ripple, 3.04 mV), since out
+follows the ripple's triangle about 0.5 us late, so an ADC that converts
+one strobe alone sees half that split as offset (sabinamp design notes,
+section 19.7). The timing of clk, chop
+and sample, the ripple's formula and the chopped noise curve come with the
+chopped mode's full section.
 
 5. Typical curves
 =================
@@ -672,11 +764,11 @@ The following were not run, or not run in full.
 - The recorded runs of section 6.2 and the typical curves of section 5 are
   outside CI and were run once each, before the iref monitor was added,
   except the open iref record.
-- The chopped mode is not in the channel yet, so the pins clk, chop and
-  sample and every chopped figure are missing from this datasheet. The
-  sabinamp design notes, section 16, give the chopped buffers' first cut
-  and why they are not in the channel, and section 18 the clock logic,
-  which is built and run alone.
+- The chopped mode's full section (timing of clk, chop and sample, the
+  ripple's formula and phase, the chopped noise curve and the offset
+  histograms of both modes) is not written; section 4.4 lists the chopped
+  figures measured so far. The clock logic's bench around the model, its
+  reset test and the flow bench are not written (pending).
 - The full run was repeated with the iref monitor in place. Only the
   current with pd high moved at the precision shown (16.4 nA at fast).
 - The diffamp_loop bench's source impedances, which stand in for A1 and A2,
@@ -686,5 +778,6 @@ The following were not run, or not run in full.
   section 17).
 - The model's noise is white. Its flicker noise below 1 kHz and the
   output's fall during a short power-down are not modelled.
-- ngspice has no periodic noise analysis, and the channel has no clocked
-  part, so every noise figure is from ``.noise``.
+- ngspice has no periodic noise analysis, so every noise figure is from
+  ``.noise``, and the chopped mode's noise is an estimate from it that no
+  transient noise run checks.

@@ -985,7 +985,7 @@ Two points stay open.
 
 - With chop low and pd low, vddl stays on and the core leaks in reset,
   163 nA at fast and 7.5 nA at tt. The channel's power row counts it
-  (section 19.7). Cutting vddl whenever run is low would remove it and is
+  (section 19.10). Cutting vddl whenever run is low would remove it and is
   not built.
 - ``rtl/sabinamp_chopclk.sv`` was run once in a scratch Icarus testbench
   from unknown inputs with pd then asserted. It divided clk by 4 with
@@ -1165,8 +1165,11 @@ the signed gain from each input at 10 Hz with the bridge as the source.
 With ph high the bench reads only the loops through both buffers, which
 set each buffer's margin in the continuous mode, because the buffers'
 loops alone keep more than 120 degrees. The signed gains are read at
-balance. Without mismatch both phases give the same figures, which are
-listed below from the same CI run.
+balance. Without mismatch both phases give the same figures: with all
+three choppers swapped each device takes its mirror image's place, and the
+matched pairs make that the same circuit. The figures are listed below
+from the clean-clone CI run of section 19.9, with the bench repaired as
+described there.
 
 =====================================  ==========  ==========  ==========
 Figure, ph low and ph high             tt          slow        fast
@@ -1287,23 +1290,182 @@ the core in the channel the continuous benches slowed down or stopped.
 19.6 Power-down current
 -----------------------
 
-The startup bench runs clk at 1.2 MHz from 140 us to the release at 200
-us, through the window in which the current with pd high is averaged, and
-prints each part's share at the operating point with pd high. At fast the
-current is 30.2 nA against the 50 nA row and the aim of 40 nA: 5.6 nA in
-the header (which feeds the clamp), 3.5 nA in the always-on stage's other
-devices on vdd, and 21.1 nA in the rest of the channel. The CI run read
-1.36, 0.27 and 30.2 nA at tt, slow and fast. The clk window was first
-200 us long in each of the three runs, which took 11.8 minutes at slow; it
-now covers 140 to 200 us, the span that the current is averaged over.
+The pd bench (``benches/pd.sp``) holds pd high with clk at 1.2 MHz from
+0.1 us, as at a chip whose clock runs while the channel sleeps, and
+averages the current from vdd (less the bench's iref mirror), iref and ref
+over clk periods 4 to 12 at balance and at both full-scale ends. It prints
+each part's share at the operating point, and ph's highest and phb's
+lowest level with pd high. The startup bench first measured this current
+in a window before its release at 200 us, with clk running from 140 us,
+and took 11.8 minutes at slow (the clk window was first 200 us long).
+With the current in its own bench, the startup bench releases pd at 20 us
+after 12 clk cycles and runs to 1020 us, 1000 us after the release as
+before. A ``signoff sim`` run of the pd bench took 60 s at fast.
 
-19.7 Open points
-----------------
+At fast the current is 30.2 nA against the 50 nA row and the aim of
+40 nA: 5.6 nA in the header (which feeds the clamp), 3.5 nA in the
+always-on stage's other devices on vdd, and 21.1 nA in the rest of the
+channel. At tt and slow it is 1.36 and 0.27 nA (clean-clone CI run at
+23062f3).
+
+19.7 The core in Icarus in the channel
+--------------------------------------
+
+The chopped rows over 30 samples and the long settling runs take the core
+in Icarus. ``benches/channel_icarus.inc`` is the channel pin for pin, as
+``spice/sabinamp.spice``, with the core's Icarus view in place of its
+transistors; the always-on stage, the choppers and every analog block stay
+transistors, and the netlist tests hold its wiring to the channel's.
+
+ngspice runs the Icarus view once a process. A second transient after
+reset warned "mismatched XSPICE/co-simulator input counts: 2/0", and the
+core's outputs no longer moved. Each chopped run is therefore one ngspice
+process at one NTC temperature: ``benches/chop_icarus.inc`` holds the
+run, the offset bench includes it at balance, and ``benches/chop_ends.py``
+runs it at each full-scale end as two ngspice runs and takes the gain
+between them. The run raises chop at 0.6 us from the continuous operating
+point and reads out - ref at the four strobes of a window of two chop
+periods, two in each phase. Gear with reltol 1e-3, KLU and a 200 ns step
+limit moved the window's mean by less than 2 uV of out against reltol
+1e-4, in a third of the time: about 21 s an offset sample at tt and 17.5 s
+a gain sample (two runs) at fast.
+
+Raising chop steps the mean of out by the buffers' offset times 20, and the
+step decays with the buffers' closed-loop time constant, about 9 us at tt.
+The offset bench opens its window at clk period 54 (45.5 to 52.2 us),
+where less than 1 % of the step is left, and prints what is left as
+drift_uv. The gain bench opens at period 14, as the chop bench does, since
+the step is common to both ends and drops out of the gain.
+
+=============================================  ===================  ===============
+Figure, core in Icarus                         Result               Limit
+=============================================  ===================  ===============
+Offset sigma at the strobes, 30 samples, tt    0.0468 mV            at most 0.1 mV
+Ripple at out, worst of 30 samples, tt         3.04 mV              at most 8 mV
+Gain at 3 sigma, 30 samples, fast              25.830 to 26.067 dB  25.6 to 26.4 dB
+=============================================  ===================  ===============
+
+The figures are from the clean-clone CI run at 23062f3. The continuous
+offset's sigma is 0.54 mV (offset row, same run), so chopping takes it
+down about 12 times. The offset bench's drift_uv read 12 uV of out at
+most (0.6 uV at the input).
+
+The settling bench (``benches/chop_settle.sp``) runs the low full-scale
+end with clk at 1.2 MHz throughout: chop rises at 0.6 us, falls at 60 us
+and rises again at 120 us, and pd is high from 180 to 190 us with chop
+high. ``benches/chop_settle.py`` reads the written waveforms and takes,
+for each change, the time until out stays within 1 mV of its final value,
+at the strobes in the chopped mode (each phase against its own final
+value) and everywhere in the continuous mode. The figures below come from
+``signoff sim signoff/sabinamp.toml chop_settle --corner C --samples 0``
+at each corner; the first version ran to 430 us and took 150 s at tt, and
+the run now ends at 290 us, 100 us after the pulse, in 55 s.
+
+=====================================  ==========  ==========  ==========
+Settling to 1 mV at the strobes        tt          slow        fast
+=====================================  ==========  ==========  ==========
+chop rising, first time                2.84 us     2.84 us     2.84 us
+chop falling (continuous)              0 us        0 us        0 us
+chop rising again, clk running         2.61 us     2.61 us     2.61 us
+After a 10 us pd pulse, chopped        41.3 us     35.4 us     51.3 us
+=====================================  ==========  ==========  ==========
+
+Without mismatch the offset's step is small, so each change of mode is
+within 1 mV at its first or second strobe; after the pd pulse the channel
+starts up as from the startup bench's release. With chop falling the
+continuous output is within 1 mV at once.
+
+The 0.8 MHz record (``make records``, bench chop_clk_low, the gain bench
+with a clk period of 1.25 us) read 25.982, 25.990 and 25.951 dB between
+the full-scale ends at tt, slow and fast, against 25.981, 25.989 and
+25.948 dB at 1.2 MHz with the core as transistors (chop bench).
+
+The strobes do not fall where the ripple crosses its mean. The ripple is
+the triangle of the buffers' offset integrated on their compensation
+capacitors, but A3 and the output follow it about 0.5 us late, about 54
+degrees at fchop of 300 kHz, so the two phases' strobes read different
+values: over the 30 samples of the offset row the split between them is
+up to 86 % of the ripple, 2.37 mV in the sample of the largest ripple
+(3.04 mV). The mean of both phases cancels it, as the offset
+row reads; an ADC that converts one strobe alone sees half the split as
+an extra offset. Moving the strobe is a change of the clock logic (section
+19.10).
+
+19.8 Noise in the chopped mode, an estimate
+-------------------------------------------
+
+ngspice has no periodic noise analysis, so the chopped mode's noise is an
+estimate from the continuous mode's ``.noise``. Chopping moves the flicker
+noise of the devices between the choppers (each buffer's pair and the
+mirror's two triode stacks) to the odd harmonics of fchop, and brings back
+to 1 kHz 2 (2/(pi k))^2 of their flicker density at each odd harmonic
+k fchop; their white noise folds back onto itself. The noise bench takes
+the chopped devices' flicker (each device's flicker vector) out of the
+input-referred density at 1 kHz, runs a second .noise at 100 Hz for the
+flicker's slope, and adds the folded flicker summed to the 49th harmonic,
+with fchop at its lowest, 200 kHz. At tt the chopped devices' flicker is
+160.0 nV/rtHz at 1 kHz of the 194.1 nV/rtHz in all, the folded flicker
+10.4 nV/rtHz, and the estimate 110.4 nV/rtHz against the 130 nV/rtHz
+row (clean-clone CI run at 23062f3). It leaves out the switches' own
+noise and the noise that sampling at the strobes folds, and no transient
+noise run checks it.
+
+19.9 Failures met on the way
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The stability bench's ph-high phase held ph low: ph_v read 4.4e-8 V
+       in phase 1, and the ph-high gains and margins of the clean-clone
+       run at 91aee08 were the ph-low figures.
+     - ``alter vhold_ph dc = vdd`` ran after the ac analyses of phase 0,
+       where the name vdd reads the supply node's small-signal vector, 0.
+       The headroom bench, which runs no ac analysis, held ph high.
+     - Both benches take the hold level once from ``.csparam`` into a
+       variable at the start. The repaired bench reads ph_v 1.2 V in phase 1
+       and the same figures in both phases at every corner (section 19.3).
+   * - The planted fault ch2_swap_crossed voided the stability run at tt
+       instead of failing a row, and a void run is no catch.
+     - With one phase inverted, the ph-high loops never crossed 0 dB: the
+       failed measures and the bench's own error line voided the run, and
+       with it the signed gain of -0.049 that it had printed.
+     - The crossing is measured only where one exists, and each margin is
+       printed only when all of its loops crossed. A missing crossing
+       leaves its row without a value, which fails, and the patched copy
+       now fails chop_gain_inp_ph_high at -0.049.
+   * - With the pd current moved to its own bench, the planted fault
+       phb_on_vddl, aimed at pd_current, was no catch in the clean-clone
+       run at 23062f3.
+     - With phb low in power-down every chopper switch opens and each
+       first stage floats: the patched pd bench drew 304 and 68 nA at fast
+       and slow, but found no operating point at tt, and a run that stops
+       voids the row.
+     - The fault is aimed at chopclk_checks again, whose rest-state checks
+       fail on it, as in the clean-clone run at 91aee08.
+   * - A second transient of the Icarus view in one ngspice process found
+       the co-simulator with no ports.
+     - ngspice's d_cosim for Icarus does not start the co-simulator again
+       after reset.
+     - One chopped run a process (section 19.7).
+   * - The settling bench's first version took 150 s at tt.
+     - 140 us of chopped running after the pd pulse, where 100 us show the
+       settled strobes.
+     - The run ends at 290 us.
+
+19.10 Open points
+-----------------
 
 - In the continuous mode vddl stays on and the core leaks in reset, 7.5 nA
   at tt and 163 nA at fast. The power row counts it (9.22 uW at tt against
   8.12 uW before the chopped buffers, whose tail carries half again the
   plain cell's current).
-- The chopped rows over 30 samples, the settling rows, the noise estimate,
-  the 0.8 MHz record and the chopper fault need the channel with the core
-  in Icarus, whose bench is not written. They stay on the pending list.
+- The strobes sit about 54 degrees away from the ripple's crossings of
+  its mean (section 19.7). A strobe at the crossing, or a second strobe
+  per half period, is for the clock logic's next revision.
+- The logic bench around the model, the reset test and the flow bench are
+  not written (pending), nor the model's chopped mode.

@@ -219,8 +219,9 @@ it. Each case, its fix in the plan and the row or run that covers it are
 given below. The chopped buffers have since entered the channel (sabinamp
 design notes, section 19), and the column on coverage gives the rows that
 now run. "Scratch run" means a run made during design and not part of the
-sign-off, and figures marked ``signoff sim`` come from that command on one
-bench at the corners named.
+sign-off, figures marked ``signoff sim`` come from that command on one
+bench at the corners named, and "CI run" is the clean-clone run of the
+test command at 23062f3.
 
 .. list-table::
    :header-rows: 1
@@ -235,41 +236,51 @@ bench at the corners named.
      - Two swaps on the signal path (CH1, CH2), and CH3 only exchanges the
        mirror's triode stacks, as in ``sabinamp_opamp_chop``.
      - Own rows chop_gain_inp_ph_low, chop_gain_inn_ph_low,
-       chop_gain_inp_ph_high, chop_gain_inn_ph_high (19.874 at worst, fast, CI run)
-       and chop_pm_buffer_p_ph_high, chop_pm_buffer_n_ph_high (59.0
-       degrees at worst, slow) on the stability bench, every corner. The
-       planted chopper slip is not built (ch2_fault, pending).
+       chop_gain_inp_ph_high, chop_gain_inn_ph_high (19.874 at worst,
+       fast) and chop_pm_buffer_p_ph_high, chop_pm_buffer_n_ph_high
+       (59.0 degrees at worst, slow) on the stability bench, every
+       corner (CI run). The planted fault ch2_swap_crossed (CH2's swap
+       switches wired as its pass switches) is caught by
+       chop_gain_inp_ph_high. The ph-high phase of the stability bench held
+       ph low until this run (sabinamp design notes, section 19.9).
    * - R14
      - Switches on the first-stage output cost 9 dB of gain.
      - No switch on the first-stage output or the mirror's gate, and PMOS
        cascodes with CH2 at their sources.
-     - function_chop at every corner with the core as transistors (25.948
-       to 25.989 dB, CI run). The chopped gain spread over 30
-       samples is not built (pending).
+     - function_chop at every corner with the core as transistors
+       (25.948 to 25.989 dB, CI run), and own row chop_gain_spread, 3
+       sigma over 30 samples at fast with the core in Icarus (25.830 to
+       26.067 dB, CI run).
    * - R15
      - The charge-injection residual was understated 18 times.
      - Equal minimum-size NMOS switches in CH1, a 0.1 fC budget.
-     - The chopped offset row is not built (pending).
+     - Own row chop_offset, sigma over 30 samples at tt with the core in
+       Icarus (0.0468 mV against 0.1 mV, CI run).
    * - R16
      - No fixed divider held the chopping window over a 4:1 clock range.
      - clk held to 0.8 to 1.2 MHz and divided by 4, with a sample strobe
        in the middle of each half period.
      - Own row chopclk_checks at every corner (fchop 300 kHz and 50.01 %
-       duty at clk 1.2 MHz). The logic bench and the chopped offset and
-       ripple rows are not built (pending).
+       duty at clk 1.2 MHz), own rows chop_offset and chop_ripple at clk
+       1.2 MHz (3.04 mV of ripple at worst, CI run), and the 0.8 MHz
+       record of the chopped gain (25.951 dB at fast from ``signoff sim``).
+       The logic bench is not built (pending).
    * - R17
      - The clock logic kept running in power-down.
      - clk gated ahead of every flop while resetn is low, and the core's
        supply cut while pd is high (R21, R22).
      - Own row chopclk_pd_current with clk running (9.42 nA at fast from
-       ``signoff sim``), and pd_current in the channel with clk running
-       (30.2 nA at fast, CI run).
+       ``signoff sim``), and pd_current in the channel from the pd bench
+       with clk running (30.2 nA at fast, CI run).
    * - R18
      - The logic's state at a DC operating point was undefined.
      - pd high or chop low holds every flop in asynchronous reset.
      - Rest states of own row chopclk_checks with pd high and with chop
        low, clk running and stopped. Every continuous bench of the channel
-       prints ph, which reads at most 21 uV in the CI run.
+       prints ph, which reads at most 21 uV in the CI run, and own rows
+       chop_settle_toggle and chop_settle_pd read the channel back within
+       1 mV after chop toggles (2.84 us) and after a pd pulse (51.3 us at
+       worst, fast), from ``signoff sim`` at each corner.
    * - Repair 1
      - An open iref read as a balanced bridge (out near 0.42 to 0.46 V).
      - ``sabinamp_irefmonitor`` pulls out to vss when the iref pin falls
@@ -302,8 +313,8 @@ that cannot afford the core as transistors take its Icarus view. The
 always-on stage and both views of the core were first proven alone
 (sabinamp design notes, section 18), and the chopped buffers then entered
 the channel (section 19). The rows on the channel that cover each case are
-given below. Those that need the core in Icarus inside the channel are not
-built and stand on the pending list.
+given below. Those that need the core in Icarus inside the channel came
+with the channel's Icarus view (section 19.7 of the design notes).
 
 .. list-table::
    :header-rows: 1
@@ -335,7 +346,8 @@ built and stand on the pending list.
      - function_chop in the chop bench with the core as transistors at
        clk of 1.2 MHz, three corners, each about 10 minutes with KLU and a
        1 ns step limit, closed at slow first (design notes, section 19.4).
-       The Icarus view's long runs in the channel are not built.
+       The Icarus view runs only the chopped offset, ripple, gain spread
+       and settling rows and the 0.8 MHz record (section 19.7).
    * - R21
      - vddl floats in power-down, so the operating point rests on leakage
        and a gate that senses vddl can conduct.
@@ -350,11 +362,11 @@ built and stand on the pending list.
      - medium
      - Every term budgeted at fast, a stacked long header, short NMOS and
        long PMOS wherever a device is off in power-down.
-     - pd_current at every corner with clk running, which prints the
-       shares at fast: 5.6 nA in the header and clamp, 3.5 nA in the rest
-       of the always-on stage and 21.1 nA in the channel, 30.2 nA in all
-       against the aim of 40 nA. Own row chopclk_pd_current, 25 nA (9.42
-       nA at fast).
+     - pd_current at every corner from the pd bench with clk running,
+       which prints the shares at fast: 5.6 nA in the header and clamp,
+       3.5 nA in the rest of the always-on stage and 21.1 nA in the
+       channel, 30.2 nA in all against the aim of 40 nA (CI run). Own row
+       chopclk_pd_current, 25 nA (9.42 nA at fast).
    * - R23
      - An RTL divider that never leaves the unknown state passes a
        rest-state check.
@@ -372,4 +384,6 @@ built and stand on the pending list.
        rests low and phb high whenever run is low.
      - chopclk_checks rest states at every corner, the planted fault
        phb_on_vddl, caught by chopclk_checks, and pd_current in the
-       channel at every corner.
+       channel at every corner. The pd bench on the patched copy drew 304
+       and 68 nA at fast and slow but found no operating point at tt, so
+       pd_current cannot be the fault's catch (CI run).

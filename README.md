@@ -50,7 +50,7 @@ A3 is a two-stage Miller cell: a PMOS input pair on an NMOS self-cascoded mirror
 | sabinamp_chopdrive | spice/sabinamp_chopdrive.spice | always-on stage: run, the header and clamp of vddl, the vddl sensor and resetn, and the gated drivers of ph, phb and sample |
 | sabinamp_chopclk | rtl/sabinamp_chopclk.sv | the whole clock logic for Icarus: the core and a gate-level description of the always-on stage |
 
-The core has two views with the same pins. Every channel bench runs it as the kit's standard-cell transistors, and the clock logic's own benches run it in both views. The chopped rows over 30 samples, the settling rows, the noise estimate and the 0.8 MHz record need the channel with the core in Icarus, whose bench is not written, so they stand in `signoff/pending`. The sabinamp design notes, sections 16, 18 and 19, give the chopped cells, the split clock logic and the changes that brought the chopped buffers into the channel.
+The core has two views with the same pins. Every figure of current, power-down, start-up and the locked chopped gain runs it as the kit's standard-cell transistors, and the clock logic's own benches run it in both views. The chopped rows over 30 samples (offset, ripple and gain spread), the settling rows after a change of mode and the 0.8 MHz record run the channel with the core in Icarus (benches/channel_icarus.inc, whose wiring the netlist tests hold to the channel's), one ngspice run a process. The chopped noise is an estimate from `.noise`. The sabinamp design notes, sections 16, 18 and 19, give the chopped cells, the split clock logic and the changes that brought the chopped buffers into the channel.
 
 The routed core has 13 cells in 313.9 um2 of cell area on a 95 um by 95 um die, with no routing or antenna violation and 478.843 ns and 479.209 ns of setup slack and 0.291 ns and 0.122 ns of hold slack at the slow and fast Liberty corners with a 5 % derate (`make logic`, run once on the committed RTL).
 
@@ -60,7 +60,7 @@ The drawn difference amplifier is 157.5 um by 122.3 um (19269 um2). Its quad sta
 
 ## 2 Results
 
-The table below gives every row of the specification and the project's own rows from one `signoff run` of each configuration on a clean clone (CI run 2026-12-26). The channel rows come from `signoff run signoff/sabinamp.toml`, in which the difference amplifier is its extracted layout (capacitance only) and A1, A2, the bias tree, the gain network and the clock logic are schematics with estimated wire loads, the clock core as the kit's standard-cell transistors. This view is called "A3 extracted" below. Every continuous row is read with chop low. The block row comes from `signoff run signoff/sabinamp_diffamp.toml` on the extracted cell alone, which also passes DRC on the kit's deck and LVS. Each figure is the worst of the typical, slow and fast corners unless a corner is named. The model rows compare the real-number model (model/sabinamp.sv), whose parameters the model bench takes from block runs at each corner, with the channel in the same run. The datasheet, doc/datasheet.rst, still gives the figures of the channel before the chopped buffers entered it.
+The table below gives every row of the specification and the project's own rows from one `signoff run` of each configuration on a clean clone (CI run 2026-12-26 at 23062f3). The channel rows come from `signoff run signoff/sabinamp.toml`, in which the difference amplifier is its extracted layout (capacitance only) and A1, A2, the bias tree, the gain network and the clock logic are schematics with estimated wire loads, the clock core as the kit's standard-cell transistors. This view is called "A3 extracted" below, and "A3 extracted, core in Icarus" where the core is its routed netlist in Icarus. Every continuous row is read with chop low. The block row comes from `signoff run signoff/sabinamp_diffamp.toml` on the extracted cell alone, which also passes DRC on the kit's deck and LVS. Each figure is the worst of the typical, slow and fast corners unless a corner is named. The model rows compare the real-number model (model/sabinamp.sv), whose parameters the model bench takes from block runs at each corner, with the channel in the same run. The datasheet, doc/datasheet.rst, gives the new pins and the chopped figures measured so far, and otherwise still the figures of the channel before the chopped buffers entered it.
 
 | Row | Limit | Result | Worst at | Bench | View |
 |---|---|---|---|---|---|
@@ -88,7 +88,7 @@ The own rows guard the design aims and the cases in which a broken channel would
 |---|---|---|---|---|---|
 | Signed gain at each full-scale end | 19.06 to 20.89 | 19.77 and 19.96 | fast | function | A3 extracted |
 | Settled output at each end after release | 19.06 to 20.89 | 19.77 and 19.96 | fast | startup | A3 extracted |
-| Current with pd high, clk running | at most 50 nA | 30.2 nA | fast | startup | A3 extracted |
+| Current with pd high, clk running | at most 50 nA | 30.2 nA | fast | pd | A3 extracted |
 | Saturation margin | at least 20 mV | 32.5 mV | fast | ac | A3 extracted |
 | Saturation margin, 30 samples | at least 0 mV | 29.0 mV | fast, sample 12 | ac | A3 extracted |
 | Gain at 3 sigma, 30 samples a corner | 25.6 to 26.4 dB | 25.853 to 26.096 dB | fast | ac | A3 extracted |
@@ -114,8 +114,14 @@ The own rows guard the design aims and the cases in which a broken channel would
 | The same at both full-scale ends | at least 0 mV | 22.7 mV | fast | headroom | A3 extracted |
 | The same at the ends, 30 samples | at least 0 mV | 18.3 mV | fast, sample 3 | headroom | A3 extracted |
 | Chopped power, clk 1.2 MHz | at most 11 uW | 9.73 uW | tt | chop | A3 extracted |
+| Chopped noise at 1 kHz, estimate from .noise | at most 130 nV/rtHz | 110.4 nV/rtHz | tt | noise | A3 extracted, estimate |
+| Chopped offset sigma at the strobes, 30 samples | at most 0.1 mV | 0.0468 mV | tt | chop_offset | A3 extracted, core in Icarus |
+| Ripple at out, peak to peak, every sample of 30 | at most 8 mV | 3.04 mV | tt, sample 1 | chop_offset | A3 extracted, core in Icarus |
+| Chopped gain at 3 sigma, 30 samples | 25.6 to 26.4 dB | 25.830 to 26.067 dB | fast | chop_spread | A3 extracted, core in Icarus |
+| Back within 1 mV at the strobes after chop toggles, clk running | at most 500 us | 2.84 us | tt | chop_settle | A3 extracted, core in Icarus |
+| Back within 1 mV at the strobes after a 10 us pd pulse, chopped | at most 500 us | 51.3 us | fast | chop_settle | A3 extracted, core in Icarus |
 
-The current with pd high at fast splits into 5.6 nA in the header and clamp of the core's supply, 3.5 nA in the rest of the always-on stage and 21.1 nA in the rest of the channel, as the startup bench prints at the operating point (30.2 nA in all). The stretch CMRR row is missed in 34 of 90 samples. The clock logic's own rows hold it alone, with the always-on stage as transistors and the core in each of its views (sabinamp design notes, section 18). The chopped buffers' rows and the changes that they needed are in the sabinamp design notes, section 19.
+The current with pd high at fast splits into 5.6 nA in the header and clamp of the core's supply, 3.5 nA in the rest of the always-on stage and 21.1 nA in the rest of the channel, as the pd bench prints at the operating point (30.2 nA in all). The stretch CMRR row is missed in 34 of 90 samples. The clock logic's own rows hold it alone, with the always-on stage as transistors and the core in each of its views (sabinamp design notes, section 18). The chopped buffers' rows and the changes that they needed are in the sabinamp design notes, section 19. In the chopped mode the two phases' strobes differ by up to 86 % of the ripple, as out follows the ripple about 0.5 us late (section 19.7 of the design notes); the offset row reads the mean of both phases. The chopped gain at clk 0.8 MHz, a record outside CI (`make records`, bench chop_clk_low, core in Icarus), is 25.982, 25.990 and 25.951 dB at tt, slow and fast.
 
 The drawn block's own figures are listed below. Area and wiring capacitance come from the lvs and pex checks of `signoff run signoff/sabinamp_diffamp.toml`, and the kit rules from `make kit-rules` (tests/kit_rules.py on the built GDS).
 
@@ -146,4 +152,4 @@ The project's tests, the kit-rule figures of the drawn block and the whole sign-
 make test
 ```
 
-`make model-check`, which `make test` also runs, runs the model's gain, recovery and full bridge sweep testbenches in Icarus on the model's typical defaults. `make plots` draws the datasheet's typical curves, and `make records` runs the recorded cases outside normal operation (ADC reconnect, pd pulse, supply ramp, open iref), both outside CI. `make pair-noise` repeats the one-device noise run of the input pair. `make crossings` runs the channel's ac, stability, startup and function benches and the difference amplifier's loop bench at the crossings of the supply, temperature and passive corners, outside CI, and doc/crossings.rst gives their figures. `make logic` runs the kit's stock OpenROAD flow on the clock core (slow and fast Liberty) and writes its routed netlist into spice/sabinamp_chopcore.spice and spice/sabinamp_chopcore.v, outside CI. `make icarus` compiles the core's Icarus view into build/icarus, and `make sim` and `make test` run it first. `.ci/run` installs what the tests need and calls `make test`, which took 29.1 minutes (1746 s) on a clean clone with eight cores in the run that the results above come from. The chopped gain bench alone takes 7 to 8 minutes a corner, and the planted faults about 14 minutes.
+`make model-check`, which `make test` also runs, runs the model's gain, recovery and full bridge sweep testbenches in Icarus on the model's typical defaults. `make plots` draws the datasheet's typical curves, and `make records` runs the recorded cases outside normal operation (ADC reconnect, pd pulse, supply ramp, open iref) and the chopped channel at clk 0.8 MHz, both outside CI. `make pair-noise` repeats the one-device noise run of the input pair. `make crossings` runs the channel's ac, stability, startup and function benches and the difference amplifier's loop bench at the crossings of the supply, temperature and passive corners, outside CI, and doc/crossings.rst gives their figures. `make logic` runs the kit's stock OpenROAD flow on the clock core (slow and fast Liberty) and writes its routed netlist into spice/sabinamp_chopcore.spice and spice/sabinamp_chopcore.v, outside CI. `make icarus` compiles the core's Icarus view into build/icarus, and `make sim` and `make test` run it first. `.ci/run` installs what the tests need and calls `make test`, which took 29.1 minutes (1746 s) on a clean clone with eight cores in the run that the results above come from. The chopped gain bench alone takes 7 to 8 minutes a corner, and the planted faults about 14 minutes.
