@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* pd.sp    current with pd high, clk running
+* pd.sp    current with pd high, clk running, core as transistors
 * ----------------------------------------------------------------------------
 * pd high throughout, with clk at 1.2 MHz from 0.1 us, as at a chip whose
 * clock runs while the channel sleeps. The current counts vdd less the

@@ -398,7 +398,7 @@ gain and power come from the full run with the clock core as the kit's
 standard-cell transistors, the offset, ripple, gain spread and settling
 from benches with the core's routed netlist in Icarus, and the noise from
 ``.noise`` in the continuous mode, as an estimate. Each figure names its
-run: "full run" is here the clean-clone CI run at 23062f3, and ``signoff
+run: "full run" is here the clean-clone CI run at 3a44233, and ``signoff
 sim`` is that command on the one bench at each corner without mismatch.
 clk is 1.2 MHz (fchop 300 kHz) unless stated.
 

@@ -1306,7 +1306,7 @@ At fast the current is 30.2 nA against the 50 nA row and the aim of
 40 nA: 5.6 nA in the header (which feeds the clamp), 3.5 nA in the
 always-on stage's other devices on vdd, and 21.1 nA in the rest of the
 channel. At tt and slow it is 1.36 and 0.27 nA (clean-clone CI run at
-23062f3).
+3a44233).
 
 19.7 The core in Icarus in the channel
 --------------------------------------
@@ -1345,7 +1345,7 @@ Ripple at out, worst of 30 samples, tt         3.04 mV              at most 8 mV
 Gain at 3 sigma, 30 samples, fast              25.830 to 26.067 dB  25.6 to 26.4 dB
 =============================================  ===================  ===============
 
-The figures are from the clean-clone CI run at 23062f3. The continuous
+The figures are from the clean-clone CI run at 3a44233. The continuous
 offset's sigma is 0.54 mV (offset row, same run), so chopping takes it
 down about 12 times. The offset bench's drift_uv read 12 uV of out at
 most (0.6 uV at the input).
@@ -1406,7 +1406,7 @@ flicker's slope, and adds the folded flicker summed to the 49th harmonic,
 with fchop at its lowest, 200 kHz. At tt the chopped devices' flicker is
 160.0 nV/rtHz at 1 kHz of the 194.1 nV/rtHz in all, the folded flicker
 10.4 nV/rtHz, and the estimate 110.4 nV/rtHz against the 130 nV/rtHz
-row (clean-clone CI run at 23062f3). It leaves out the switches' own
+row (clean-clone CI run at 3a44233). It leaves out the switches' own
 noise and the noise that sampling at the strobes folds, and no transient
 noise run checks it.
 
@@ -1437,7 +1437,8 @@ noise run checks it.
      - The crossing is measured only where one exists, and each margin is
        printed only when all of its loops crossed. A missing crossing
        leaves its row without a value, which fails, and the patched copy
-       now fails chop_gain_inp_ph_high at -0.049.
+       now fails chop_gain_inp_ph_high at -0.049 (caught in the clean-clone
+       CI run at 3a44233).
    * - With the pd current moved to its own bench, the planted fault
        phb_on_vddl, aimed at pd_current, was no catch in the clean-clone
        run at 23062f3.

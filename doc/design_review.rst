@@ -221,7 +221,7 @@ design notes, section 19), and the column on coverage gives the rows that
 now run. "Scratch run" means a run made during design and not part of the
 sign-off, figures marked ``signoff sim`` come from that command on one
 bench at the corners named, and "CI run" is the clean-clone run of the
-test command at 23062f3.
+test command at 3a44233.
 
 .. list-table::
    :header-rows: 1
@@ -386,4 +386,5 @@ with the channel's Icarus view (section 19.7 of the design notes).
        phb_on_vddl, caught by chopclk_checks, and pd_current in the
        channel at every corner. The pd bench on the patched copy drew 304
        and 68 nA at fast and slow but found no operating point at tt, so
-       pd_current cannot be the fault's catch (CI run).
+       pd_current cannot be the fault's catch (the clean-clone run at
+       23062f3).

@@ -60,7 +60,7 @@ The drawn difference amplifier is 157.5 um by 122.3 um (19269 um2). Its quad sta
 
 ## 2 Results
 
-The table below gives every row of the specification and the project's own rows from one `signoff run` of each configuration on a clean clone (CI run 2026-12-26 at 23062f3). The channel rows come from `signoff run signoff/sabinamp.toml`, in which the difference amplifier is its extracted layout (capacitance only) and A1, A2, the bias tree, the gain network and the clock logic are schematics with estimated wire loads, the clock core as the kit's standard-cell transistors. This view is called "A3 extracted" below, and "A3 extracted, core in Icarus" where the core is its routed netlist in Icarus. Every continuous row is read with chop low. The block row comes from `signoff run signoff/sabinamp_diffamp.toml` on the extracted cell alone, which also passes DRC on the kit's deck and LVS. Each figure is the worst of the typical, slow and fast corners unless a corner is named. The model rows compare the real-number model (model/sabinamp.sv), whose parameters the model bench takes from block runs at each corner, with the channel in the same run. The datasheet, doc/datasheet.rst, gives the new pins and the chopped figures measured so far, and otherwise still the figures of the channel before the chopped buffers entered it.
+The table below gives every row of the specification and the project's own rows from one `signoff run` of each configuration on a clean clone (CI run 2026-12-26 at 3a44233). The channel rows come from `signoff run signoff/sabinamp.toml`, in which the difference amplifier is its extracted layout (capacitance only) and A1, A2, the bias tree, the gain network and the clock logic are schematics with estimated wire loads, the clock core as the kit's standard-cell transistors. This view is called "A3 extracted" below, and "A3 extracted, core in Icarus" where the core is its routed netlist in Icarus. Every continuous row is read with chop low. The block row comes from `signoff run signoff/sabinamp_diffamp.toml` on the extracted cell alone, which also passes DRC on the kit's deck and LVS. Each figure is the worst of the typical, slow and fast corners unless a corner is named. The model rows compare the real-number model (model/sabinamp.sv), whose parameters the model bench takes from block runs at each corner, with the channel in the same run. The datasheet, doc/datasheet.rst, gives the new pins and the chopped figures measured so far, and otherwise still the figures of the channel before the chopped buffers entered it.
 
 | Row | Limit | Result | Worst at | Bench | View |
 |---|---|---|---|---|---|
@@ -152,4 +152,4 @@ The project's tests, the kit-rule figures of the drawn block and the whole sign-
 make test
 ```
 
-`make model-check`, which `make test` also runs, runs the model's gain, recovery and full bridge sweep testbenches in Icarus on the model's typical defaults. `make plots` draws the datasheet's typical curves, and `make records` runs the recorded cases outside normal operation (ADC reconnect, pd pulse, supply ramp, open iref) and the chopped channel at clk 0.8 MHz, both outside CI. `make pair-noise` repeats the one-device noise run of the input pair. `make crossings` runs the channel's ac, stability, startup and function benches and the difference amplifier's loop bench at the crossings of the supply, temperature and passive corners, outside CI, and doc/crossings.rst gives their figures. `make logic` runs the kit's stock OpenROAD flow on the clock core (slow and fast Liberty) and writes its routed netlist into spice/sabinamp_chopcore.spice and spice/sabinamp_chopcore.v, outside CI. `make icarus` compiles the core's Icarus view into build/icarus, and `make sim` and `make test` run it first. `.ci/run` installs what the tests need and calls `make test`, which took 29.1 minutes (1746 s) on a clean clone with eight cores in the run that the results above come from. The chopped gain bench alone takes 7 to 8 minutes a corner, and the planted faults about 14 minutes.
+`make model-check`, which `make test` also runs, runs the model's gain, recovery and full bridge sweep testbenches in Icarus on the model's typical defaults. `make plots` draws the datasheet's typical curves, and `make records` runs the recorded cases outside normal operation (ADC reconnect, pd pulse, supply ramp, open iref) and the chopped channel at clk 0.8 MHz, both outside CI. `make pair-noise` repeats the one-device noise run of the input pair. `make crossings` runs the channel's ac, stability, startup and function benches and the difference amplifier's loop bench at the crossings of the supply, temperature and passive corners, outside CI, and doc/crossings.rst gives their figures. `make logic` runs the kit's stock OpenROAD flow on the clock core (slow and fast Liberty) and writes its routed netlist into spice/sabinamp_chopcore.spice and spice/sabinamp_chopcore.v, outside CI. `make icarus` compiles the core's Icarus view into build/icarus, and `make sim` and `make test` run it first. `.ci/run` installs what the tests need and calls `make test`, which took 19.3 minutes (1158 s) on a clean clone with eight cores in the run that the results above come from. Of these, `signoff run signoff/sabinamp.toml` took 1106 s: 741 s for the rows, in which the chopped gain bench takes 5 to 6 minutes a corner, and 364 s for the planted faults.
