@@ -24,7 +24,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from model import BenchError, parse_figures, simulate
+from model import BenchError, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 BODY = ROOT / "benches" / "chop_icarus.inc"
