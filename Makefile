@@ -66,24 +66,26 @@ $(ICARUS_CORE): spice/sabinamp_chopcore_icarus.sv spice/sabinamp_chopcore.v \
 # ----------------------------------------------------------------------------
 # Crossings of the ranges, outside CI
 # ----------------------------------------------------------------------------
-# One run of each bench at each crossing, without mismatch. A missed row
-# still prints its figures, and a run fails the target when any of its rows
-# has no value or signoff stops on an error.
+# One run of each bench at each crossing, without mismatch, except cmrr and
+# headroom, which draw 30 samples, since their margins rest on matching. A
+# missed row still prints its figures, and a run fails the target when any
+# of its rows has no value or signoff stops on an error.
 
 CROSSINGS      := fast_low_supply slow_fast_passives fast_slow_passives
-CROSSING_RUNS  := crossings/sabinamp.toml:ac crossings/sabinamp.toml:stability \
-                  crossings/sabinamp.toml:startup crossings/sabinamp.toml:function \
-                  crossings/sabinamp_diffamp.toml:diffamp_loop
+CROSSING_RUNS  := crossings/sabinamp.toml:ac:0 crossings/sabinamp.toml:stability:0 \
+                  crossings/sabinamp.toml:startup:0 crossings/sabinamp.toml:function:0 \
+                  crossings/sabinamp.toml:headroom:30 crossings/sabinamp.toml:cmrr:30 \
+                  crossings/sabinamp_diffamp.toml:diffamp_loop:0
 
 crossings: layout
 	mkdir -p build/crossings
 	@failed=0; \
 	for corner in $(CROSSINGS); do \
 	  for run in $(CROSSING_RUNS); do \
-	    config=$${run%%:*}; bench=$${run##*:}; \
+	    IFS=: read -r config bench samples <<< "$$run"; \
 	    log=build/crossings/$$bench.$$corner.log; \
-	    echo "---- signoff sim $$config $$bench --corner $$corner --samples 0 ----"; \
-	    signoff sim $$config $$bench --corner $$corner --samples 0 2>&1 | tee $$log || true; \
+	    echo "---- signoff sim $$config $$bench --corner $$corner --samples $$samples ----"; \
+	    signoff sim $$config $$bench --corner $$corner --samples $$samples 2>&1 | tee $$log || true; \
 	    if ! grep -q '^row ' $$log || grep '^row ' $$log | grep -qvE '^row [^,]+, (met|missed)[ :]'; then \
 	      echo "crossings: $$bench at $$corner gave no figures"; failed=1; \
 	    fi; \

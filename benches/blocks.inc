@@ -6,7 +6,7 @@
 * the load side) and a hold source in series with ph and phb. The holds add
 * nothing until they are set to vdd, which turns ph high and phb low with
 * the clock logic at rest.
-xbias  iref pd ib_a1 ib_a2 ib_a3 vcas vdd 0 sabinamp_bias
+xbias  iref pd ref ib_a1 ib_a2 ib_a3 vcas vdd 0 sabinamp_bias
 xcore  clk resetn phase strobe vddl 0 sabinamp_chopcore
 xdrive pd chop phase strobe resetn ph_drive phb_drive sample vddl vdd 0 sabinamp_chopdrive
 vhold_ph  ph  ph_drive  dc 0

@@ -9,7 +9,7 @@
 .include spice/sabinamp_chopcore_icarus.spice
 
 .subckt sabinamp_icarus vdd vss inp inn ref out iref pd clk chop sample
-xbias    iref pd ib_a1 ib_a2 ib_a3 vcas vdd vss sabinamp_bias
+xbias    iref pd ref ib_a1 ib_a2 ib_a3 vcas vdd vss sabinamp_bias
 xcore    clk resetn phase strobe vddl vss sabinamp_chopcore_icarus
 xdrive   pd chop phase strobe resetn ph phb sample vddl vdd vss sabinamp_chopdrive
 xa1      inp fbp outp ib_a1 vcas ph phb vdd vss sabinamp_opamp_chop

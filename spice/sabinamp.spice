@@ -10,7 +10,7 @@
 .subckt sabinamp vdd vss inp inn ref out iref pd clk chop sample
 
 * bias tree and cascode gate line
-xbias iref pd ib_a1 ib_a2 ib_a3 vcas vdd vss sabinamp_bias
+xbias iref pd ref ib_a1 ib_a2 ib_a3 vcas vdd vss sabinamp_bias
 
 * chopper clock: the core on vddl, cut and clamped in power-down, and the
 * always-on stage that gates ph, phb and sample with run = chop and not pd

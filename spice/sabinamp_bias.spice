@@ -5,10 +5,10 @@
 * which holds the channel near 8.1 uW. vcas is the chopped buffers'
 * cascode gate line.
 
-.subckt sabinamp_bias iref pd ib_a1 ib_a2 ib_a3 vcas vdd vss
+.subckt sabinamp_bias iref pd ref ib_a1 ib_a2 ib_a3 vcas vdd vss
 
 * power-down inverter
-XMinv_p   enable pd vdd vdd sg13_lv_pmos w=0.15u l=10u ; weak and long, it drives only gates
+XMinv_p   enable pd vdd vdd sg13_lv_pmos w=2u    l=0.5u ; stiff for the solver, which lost enable at slow when weaker
 XMinv_n   enable pd vss vss sg13_lv_nmos w=0.15u l=1u  ; drives only gates, leaks 0.05 nA with pd low
 
 * reference leg
@@ -36,25 +36,29 @@ XMa3_2    a3_s1 mirror_gate a3_s2 vss sg13_lv_nmos w=1.7u l=10u
 XMa3_3    a3_s2 mirror_gate vss   vss sg13_lv_nmos w=1.7u l=10u
 
 * cascode gate line
-* vcas is a copy of iref through a poly resistor, so it is referred to vss.
-* With the pair and cascodes on a vdd well, the chopped buffers keep every
-* pair and cascode saturated at both full-scale ends for vcas from 0.165 to
-* 0.225 V at fast, and over a wider window at tt and slow. rppd reads 9 %
-* high at slow and 9 % low at fast, but the copy moves the other way (165 nA
-* at slow, 229 nA at fast), so vcas is 0.195 V at tt, 0.176 V at slow and
-* 0.204 V at fast.
-XMv_c     pbias cascode_gate v_c   vss sg13_lv_nmos w=0.5u l=4u  ; as the output legs' cascodes
-XMv_1     v_c   mirror_gate  v_s1  vss sg13_lv_nmos w=0.5u l=10u ; the reference's composite at 0.5u of 2u, 50 nA
-XMv_2     v_s1  mirror_gate  v_s2  vss sg13_lv_nmos w=0.5u l=10u
-XMv_3     v_s2  mirror_gate  vss   vss sg13_lv_nmos w=0.5u l=10u
-XMv_dio   pbias pbias        vdd   vdd sg13_lv_pmos w=1u   l=10u ; one unit, 50 nA
-XMv_out   vcas  pbias        vdd   vdd sg13_lv_pmos w=4u   l=10u ng=4 ; four units, 200 nA, so the resistor stays near 1 MOhm
-XRv       vcas  vss          vss   rppd w=0.5u l=1925u           ; 1.0 MOhm; ties vcas to vss in power-down
+* vcas is a tap of ref, 5 of 11 equal rhigh units, 0.205 V at every corner.
+* At ff and 85 C the buffers keep their pairs and cascodes saturated only for
+* vcas from about 0.19 to 0.23 V. A copy of iref through rppd left that
+* window wherever the passives and the transistors moved apart, and the
+* ratio holds whatever either does. The switch sits at the foot, because a
+* switch at ref left the solver no operating point at slow with ph high. In
+* power-down it opens, and vcas rests at ref with no current.
+XRt1      ref   t1     vss rhigh w=0.5u l=150u b=0              ; 6 units, ref to vcas, 85 nA at tt
+XRt2      t1    t2     vss rhigh w=0.5u l=150u b=0
+XRt3      t2    t3     vss rhigh w=0.5u l=150u b=0
+XRt4      t3    t4     vss rhigh w=0.5u l=150u b=0
+XRt5      t4    t5     vss rhigh w=0.5u l=150u b=0
+XRt6      t5    vcas   vss rhigh w=0.5u l=150u b=0
+XRb1      vcas  b1     vss rhigh w=0.5u l=150u b=0              ; 5 units, vcas to the switch
+XRb2      b1    b2     vss rhigh w=0.5u l=150u b=0
+XRb3      b2    b3     vss rhigh w=0.5u l=150u b=0
+XRb4      b3    b4     vss rhigh w=0.5u l=150u b=0
+XRb5      b4    foot   vss rhigh w=0.5u l=150u b=0
+XMvcas    foot  enable vss   vss sg13_lv_nmos w=0.5u l=4u       ; 24 kOhm on, long for its leakage in power-down
 
 * bias line pull-ups
 XMpull_a1 ib_a1 enable vdd vdd sg13_lv_pmos w=0.3u l=2u ; off in operation (0.4 pA), turns the op-amp PMOS off in power-down
 XMpull_a2 ib_a2 enable vdd vdd sg13_lv_pmos w=0.3u l=2u
 XMpull_a3 ib_a3 enable vdd vdd sg13_lv_pmos w=0.3u l=2u
-XMpull_v  pbias enable vdd vdd sg13_lv_pmos w=0.3u l=2u ; holds the vcas mirror off in power-down
 
 .ends sabinamp_bias

@@ -2,7 +2,7 @@
 * sabinamp_opamp_chop.spice    chopped two-stage Miller op-amp, PMOS input
 * ----------------------------------------------------------------------------
 * Operating points at tt, 27 C, 1.2 V, in A1 with ph low and vcas at
-* 0.195 V from the bias tree. The pair, its cascodes and CH2 share one NWell
+* 0.205 V from the bias tree. The pair, its cascodes and CH2 share one NWell
 * on vdd. The body effect lifts the pair's sources by about 95 mV over a well
 * on tail, which gives the cascodes the headroom that they lacked at fast.
 
@@ -15,7 +15,7 @@ XMload  out    ibias  vdd   vdd  sg13_lv_pmos w=16u  l=10u ng=8 ; 8 units, 1.34 
 
 * input chopper and pair
 xch1    inp    inn    gatep  gaten  ph phb vdd vss sabinamp_chopper w=0.15u l=0.13u
-XMinp   drainp gatep  tail   vdd    sg13_lv_pmos w=30u  l=3u  ng=4 ; area as in sabinamp_opamp, vsg 393 mV, vsd 165 mV
+XMinp   drainp gatep  tail   vdd    sg13_lv_pmos w=30u  l=3u  ng=4 ; area as in sabinamp_opamp, vsg 393 mV, vsd 160 mV
 XMinn   drainn gaten  tail   vdd    sg13_lv_pmos w=30u  l=3u  ng=4
 
 * drain chopper and cascodes

@@ -22,7 +22,7 @@ rpole target out 1k
 cpole out    vss 1n
 .ends sabinamp_opamp_chop
 
-.subckt sabinamp_bias iref pd ib_a1 ib_a2 ib_a3 vcas vdd vss
+.subckt sabinamp_bias iref pd ref ib_a1 ib_a2 ib_a3 vcas vdd vss
 riref iref vss 1meg
 bib1  ib_a1 vss v = v(pd)
 bib2  ib_a2 vss v = v(pd)
