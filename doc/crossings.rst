@@ -6,13 +6,11 @@ The channel is signed off at three locked corners, in which supply,
 temperature and the passive corners move together with the MOS process.
 The specification's ranges (supply 1.14 to 1.26 V, temperature -20 to
 85 C) also allow them to cross. Each block's shortest benches were run once
-at these crossings, outside CI. The figures below are from ``make
-crossings`` on the committed cells, with the difference amplifier as its
-extracted layout, run after the power change of the sabinamp design notes,
-section 13. The diffamp_loop figures come from the same three ``signoff
-sim`` commands run again after that bench's bias was set to the channel's
-167 nA. Section 5 keeps the phase margins of the schematic from before the
-block was drawn.
+at these crossings, outside CI, and the CMRR limit is also held in CI at
+one of them. The figures below are from ``make crossings`` on the cells of
+commit 20d9fdf, with the difference amplifier as its extracted layout.
+Section 5 keeps the phase margins of the schematic from before the block
+was drawn.
 
 1. Crossing corners
 ===================
@@ -38,27 +36,32 @@ and is not a configuration of its own. ``crossings/sabinamp.toml`` includes
 ``signoff/sabinamp.toml`` with these corners, and
 ``crossings/sabinamp_diffamp.toml`` includes the drawn block's
 configuration ``signoff/sabinamp_diffamp.toml`` with them. Both stay out
-of ``signoff/``, so CI, which runs every configuration there, does not run
-them. signoff refuses a corner that changes a locked one, so the crossings
-can only be added under new names.
+of ``signoff/``, so CI does not run them. signoff refuses a corner that
+changes a locked one, so the crossings can only be added under new names.
+``signoff/sabinamp_crossing.toml`` also includes the corners and holds one
+row, cmrr_fast_slow_passives: the binding CMRR limit of 65 dB over 30
+samples at fast_slow_passives, which CI runs with the other
+configurations.
 
 ``make crossings`` builds the layout, runs every bench once at every
-crossing as ``signoff sim CONFIG BENCH --corner NAME --samples 0`` and
+crossing as ``signoff sim CONFIG BENCH --corner NAME --samples N`` and
 keeps each output in ``build/crossings/BENCH.NAME.log``. A missed row is
 printed and does not stop the target. A row with no value, or a run that
-signoff stops, fails it. The benches and their configurations are given
-below.
+signoff stops, fails it. The benches, their configurations and their
+samples are given below.
 
-============  ===============================  ============================
-Bench         Configuration                    Block
-============  ===============================  ============================
-ac            crossings/sabinamp.toml          channel, A3 extracted
-stability     crossings/sabinamp.toml          channel, A3 extracted
-startup       crossings/sabinamp.toml          channel, A3 extracted
-function      crossings/sabinamp.toml          channel, A3 extracted
-diffamp_loop  crossings/sabinamp_diffamp.toml  difference amplifier alone,
-                                               extracted
-============  ===============================  ============================
+============  ===============================  =======  =======================
+Bench         Configuration                    Samples  Block
+============  ===============================  =======  =======================
+ac            crossings/sabinamp.toml          none     channel, A3 extracted
+stability     crossings/sabinamp.toml          none     channel, A3 extracted
+startup       crossings/sabinamp.toml          none     channel, A3 extracted
+function      crossings/sabinamp.toml          none     channel, A3 extracted
+headroom      crossings/sabinamp.toml          30       channel, A3 extracted
+cmrr          crossings/sabinamp.toml          30       channel, A3 extracted
+diffamp_loop  crossings/sabinamp_diffamp.toml  none     difference amplifier
+                                                        alone, extracted
+============  ===============================  =======  =======================
 
 3. Channel
 ==========
@@ -70,29 +73,32 @@ Each is held to the locked row or own row named beside it.
 ===============  ==============================  ===============  ==================  ==================
 Figure           Row and limit                   fast_low_supply  slow_fast_passives  fast_slow_passives
 ===============  ==============================  ===============  ==================  ==================
-gain_db          gain, 25.6 to 26.4 dB (locked)  25.89 dB         25.95 dB            25.93 dB
-bw_khz           bandwidth, 5 kHz min (locked)   13.6 kHz         19.6 kHz            12.0 kHz
-sat_margin_mv    saturation, 20 mV min (own)     32.3 mV          115.8 mV            33.7 mV
+gain_db          gain, 25.6 to 26.4 dB (locked)  25.96 dB         25.98 dB            25.98 dB
+bw_khz           bandwidth, 5 kHz min (locked)   19.0 kHz         26.5 kHz            16.5 kHz
+sat_margin_mv    saturation, 20 mV min (own)     30.8 mV          66.8 mV             31.4 mV
 v1st_min_v       first_stage, 0.2 V min (own)    0.343 V          0.431 V             0.345 V
-aol_buffer_db    aol_buffer, 66 dB min (own)     60.9 dB, missed  66.5 dB             65.0 dB, missed
-aol_a3_db        aol_diffamp, 66 dB min (own)    68.1 dB          72.9 dB             70.2 dB
-gbw_min_khz      gbw, 200 kHz min (own)          243 kHz          412 kHz             251 kHz
+aol_buffer_db    aol_buffer, 66 dB min (own)     69.0 dB          71.6 dB             73.0 dB
+aol_a3_db        aol_diffamp, 66 dB min (own)    68.1 dB          72.8 dB             70.2 dB
+gbw_min_khz      gbw, 200 kHz min (own)          261 kHz          414 kHz             263 kHz
 ===============  ==============================  ===============  ==================  ==================
 
 The stability bench figures below come from
 ``signoff sim crossings/sabinamp.toml stability --corner NAME --samples 0``.
 Each margin is the worst of the op-amp's loop breaks at balance and at
-both full-scale ends.
+both full-scale ends. The buffers' margins with ph held high and the
+signed gains of both phases read the same as with ph low.
 
 ===============  ==============================  ===============  ==================  ==================
 Figure           Row and limit                   fast_low_supply  slow_fast_passives  fast_slow_passives
 ===============  ==============================  ===============  ==================  ==================
-pm_buffer_p_deg  pm_buffer_p, 55 deg min         69.0 deg         69.1 deg            76.2 deg
+pm_buffer_p_deg  pm_buffer_p, 55 deg min         67.2 deg         60.6 deg            68.5 deg
                  (locked)
-pm_buffer_n_deg  pm_buffer_n, 55 deg min         69.6 deg         70.9 deg            77.0 deg
+pm_buffer_n_deg  pm_buffer_n, 55 deg min         70.0 deg         62.0 deg            69.2 deg
                  (locked)
-pm_diffamp_deg   pm_diffamp, 55 deg min          64.1 deg         66.0 deg            72.6 deg
+pm_diffamp_deg   pm_diffamp, 55 deg min          64.2 deg         66.1 deg            72.7 deg
                  (locked)
+gain_inp_ph_low  chop_gain_inp_ph_low, 19.06     19.87            19.91               19.92
+                 to 20.89 (own)
 ===============  ==============================  ===============  ==================  ==================
 
 The startup bench figures below come from
@@ -103,11 +109,10 @@ full-scale ends.
 ===============  ==============================  ===============  ==================  ==================
 Figure           Row and limit                   fast_low_supply  slow_fast_passives  fast_slow_passives
 ===============  ==============================  ===============  ==================  ==================
-settle_us        startup, 500 us max (locked)    72.9 us          52.2 us             81.3 us
-pd_current_na    pd_current, 50 nA max (own)     15.8 nA          0.05 nA             15.7 nA
-final_gain_low   startup_final_low, 19.06 to     19.58            19.80               19.70
+settle_us        startup, 500 us max (locked)    51.9 us          39.3 us             58.3 us
+final_gain_low   startup_final_low, 19.06 to     19.77            19.87               19.82
                  20.89 (own)
-final_gain_high  startup_final_high, 19.06 to    19.77            19.87               19.88
+final_gain_high  startup_final_high, 19.06 to    19.95            19.94               20.00
                  20.89 (own)
 ===============  ==============================  ===============  ==================  ==================
 
@@ -118,12 +123,42 @@ The gain is taken between the full-scale ends of the bridge sweep.
 ===============  ==============================  ===============  ==================  ==================
 Figure           Row and limit                   fast_low_supply  slow_fast_passives  fast_slow_passives
 ===============  ==============================  ===============  ==================  ==================
-gain_db          function, 25.6 to 26.4 dB       25.88 dB         25.95 dB            25.93 dB
+gain_db          function, 25.6 to 26.4 dB       25.96 dB         25.98 dB            25.98 dB
                  (locked)
-gain_end_low     function_end_low, 19.06 to      19.58            19.80               19.70
+gain_end_low     function_end_low, 19.06 to      19.77            19.87               19.82
                  20.89 (own)
-gain_end_high    function_end_high, 19.06 to     19.77            19.87               19.88
+gain_end_high    function_end_high, 19.06 to     19.95            19.94               20.00
                  20.89 (own)
+===============  ==============================  ===============  ==================  ==================
+
+The headroom bench figures below come from
+``signoff sim crossings/sabinamp.toml headroom --corner NAME --samples 30``.
+Each is the smallest vds less vdsat of both buffers' pairs and cascodes in
+both static phases, and the mismatch row is the worst of 30 samples.
+
+===============  ==============================  ===============  ==================  ==================
+Figure           Row and limit                   fast_low_supply  slow_fast_passives  fast_slow_passives
+===============  ==============================  ===============  ==================  ==================
+sat_balance_mv   chop_sat_balance, 20 mV min     30.8 mV          66.8 mV             31.4 mV
+                 (own)
+sat_end_mv       chop_sat_end, 0 mV min          20.0 mV          56.1 mV             20.7 mV
+                 (own)
+sat_end_mv       chop_sat_end_mismatch, 0 mV     17.2 mV,         54.3 mV,            19.2 mV,
+                 min over 30 samples (own)       sample 19        sample 30           sample 30
+===============  ==============================  ===============  ==================  ==================
+
+The cmrr bench figures below come from
+``signoff sim crossings/sabinamp.toml cmrr --corner NAME --samples 30``.
+Each is the worst of 30 samples, with the number of samples below the
+stretch row's 80 dB.
+
+===============  ==============================  ===============  ==================  ==================
+Figure           Row and limit                   fast_low_supply  slow_fast_passives  fast_slow_passives
+===============  ==============================  ===============  ==================  ==================
+cmrr_db          cmrr, 65 dB min (locked)        67.6 dB,         73.1 dB,            67.6 dB,
+                                                 sample 10        sample 16           sample 10
+cmrr_db          cmrr_stretch, 80 dB min         21 of 30 below   15 of 30 below      18 of 30 below
+                 (stretch)
 ===============  ==============================  ===============  ==================  ==================
 
 4. Difference amplifier alone
@@ -145,11 +180,11 @@ on the extracted cell.
 ===============  ==============================  ===============  ==================  ==================
 Figure           Row and limit                   fast_low_supply  slow_fast_passives  fast_slow_passives
 ===============  ==============================  ===============  ==================  ==================
-pm_deg           pm_diffamp, 55 deg min          65.1 deg         66.7 deg            73.4 deg
+pm_deg           pm_diffamp, 55 deg min          65.3 deg         67.0 deg            73.4 deg
                  (locked, block alone)
-fu_balance_khz   none                            151 kHz          219 kHz             133 kHz
+fu_balance_khz   none                            151 kHz          220 kHz             133 kHz
 fu_low_khz       none                            135 kHz          220 kHz             119 kHz
-fu_high_khz      none                            148 kHz          214 kHz             131 kHz
+fu_high_khz      none                            148 kHz          215 kHz             131 kHz
 out_balance_v    none                            0.451 V          0.450 V             0.451 V
 out_low_v        none                            0.212 V          0.211 V             0.212 V
 out_high_v       none                            0.690 V          0.690 V             0.691 V
@@ -182,15 +217,20 @@ schematic of the present design was not run at the crossings.
 6. Misses
 =========
 
-No locked row misses at any crossing. The own row aol_buffer misses at
-fast_low_supply (60.9 dB, as at the fast corner) and at fast_slow_passives
-(65.0 dB). It stands on the pending list with its attempts (sabinamp
-design notes, section 2).
+No row, locked or own, misses at any crossing in the runs above. The
+binding CMRR limit holds over 30 samples at every crossing, with 67.6 dB
+at worst at fast_low_supply and at fast_slow_passives. At
+fast_slow_passives CI holds it too, in the row cmrr_fast_slow_passives
+(67.58 dB at sample 10 in the clean-clone CI run at 20d9fdf). The stretch
+CMRR row misses at every crossing, as at the locked corners, in 15 to 21
+samples of 30.
 
-The design aims hold at every crossing. Every phase margin is at least
-64.1 degrees against an aim of 60, the gain lies between 25.88 and
-25.95 dB, the saturation margin is at least 32.3 mV against 20 mV, and
-startup takes at most 81.3 us against 500 us.
+The design aims hold at every crossing. The smallest phase margin is
+60.6 degrees (the inp buffer at slow_fast_passives) against an aim of 60,
+the gain lies between 25.96 and 25.98 dB, the saturation margin is at
+least 30.8 mV against 20 mV, and startup takes at most 58.3 us against
+500 us.
 
-The mismatch rows (saturation_mismatch, gain_spread, cmrr, offset) and the
-cmrr, offset, power and noise benches were not run at the crossings.
+The offset, power, noise, pd, overdrive, iref_open, model, clock logic and
+chopped benches were not run at the crossings, nor the ac bench's mismatch
+rows (saturation_mismatch and gain_spread).

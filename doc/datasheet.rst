@@ -69,7 +69,8 @@ Pin        Direction  Range and use
 =========  =========  ====================================================
 vdd, vss   supply     1.14 to 1.26 V
 inp, inn   input      bridge outputs, common mode 0.40 V, ±12 mV full scale
-ref        input      0.45 V, driven from at most 100 Ohm
+ref        input      0.45 V, driven from at most 100 Ohm, and sinks the
+                      vcas tap's current while pd is low (section 8.2)
 out        output     0.21 to 0.69 V over full scale, into 2 pF
 iref       input      200 nA sourced into the pin from vdd
 pd         input      power-down, active high, full swing on vdd
@@ -109,8 +110,10 @@ The corners are tt (1.20 V, 27 C), slow (ss, 1.14 V, -20 C, resistors and
 capacitors wcs) and fast (ff, 1.26 V, 85 C, bcs). Mismatch rows take 30
 samples with fixed seeds. The bench bridge is a quarter bridge of 100 kOhm
 arms with an NTC of B = 3450 K, excited with 0.1 V centred at 0.4 V, and out
-is loaded with 2 pF. The crossings of supply, temperature and the passive
-corners are run outside CI and given in the sabinamp crossing runs.
+is loaded with 2 pF. The specification's ranges also let supply,
+temperature and the passive corners cross. CI holds the CMRR limit over 30
+samples at one crossing, ff at 1.14 V and 85 C with slow passives, and the
+other crossings are run outside CI and given in the sabinamp crossing runs.
 
 4. Electrical characteristics
 =============================
@@ -398,7 +401,7 @@ gain and power come from the full run with the clock core as the kit's
 standard-cell transistors, the offset, ripple, gain spread and settling
 from benches with the core's routed netlist in Icarus, and the noise from
 ``.noise`` in the continuous mode, as an estimate. Each figure names its
-run: "full run" is here the clean-clone CI run at 3a44233, and ``signoff
+run: "full run" is here the clean-clone CI run at 20d9fdf, and ``signoff
 sim`` is that command on the one bench at each corner without mismatch.
 clk is 1.2 MHz (fchop 300 kHz) unless stated.
 
@@ -412,7 +415,7 @@ clk is 1.2 MHz (fchop 300 kHz) unless stated.
      - Run
    * - Gain between the full-scale ends
      - 25.6 to 26.4 dB
-     - 25.948 to 25.989 dB
+     - 25.947 to 25.989 dB
      - full run, chop bench
    * - Gain between the ends at clk 0.8 MHz
      - none
@@ -420,19 +423,19 @@ clk is 1.2 MHz (fchop 300 kHz) unless stated.
      - ``signoff sim records/sabinamp.toml chop_clk_low``
    * - Gain at 3 sigma, 30 samples, fast
      - 25.6 to 26.4 dB
-     - 25.830 to 26.067 dB
+     - 25.838 to 26.074 dB
      - full run, chop_spread bench
    * - Input offset sigma at the strobes, 30 samples, tt
      - at most 0.1 mV
-     - 0.0468 mV
+     - 0.0501 mV
      - full run, chop_offset bench
    * - Ripple at out, peak to peak, worst of 30 samples, tt
      - at most 8 mV
-     - 3.04 mV
+     - 3.97 mV
      - full run, chop_offset bench
    * - Power, tt
      - at most 11 uW
-     - 9.73 uW
+     - 9.53 uW
      - full run, chop bench
    * - Noise at 1 kHz, estimate from .noise, tt
      - at most 130 nV/rtHz
@@ -440,31 +443,42 @@ clk is 1.2 MHz (fchop 300 kHz) unless stated.
      - full run, noise bench
    * - Signed gain of each buffer path, ph held low and high
      - 19.06 to 20.89
-     - 19.874 at worst, fast
+     - 19.873 at worst, fast
      - full run, stability bench
    * - Phase margin of each buffer, ph held high
      - at least 55 deg
      - 59.0 deg at worst, slow
      - full run, stability bench
-   * - Settling to 1 mV at the strobes after chop toggles
+   * - Settling to 1 mV at the strobes after chop toggles, channel
+       without mismatch
      - at most 500 us
      - 2.84 us at every corner
      - ``signoff sim``, chop_settle bench
    * - Settling to 1 mV after a 10 us pd pulse, chopped
      - at most 500 us
-     - 41.3, 35.4, 51.3 us at tt, slow, fast
+     - 41.3, 35.4, 47.9 us at tt, slow, fast
      - ``signoff sim``, chop_settle bench
    * - Current with pd high, clk running
      - at most 50 nA
-     - 30.2 nA at fast
+     - 31.8 nA at fast
      - full run, pd bench
 
 The offset is the mean of out - ref at two strobes of each phase, divided
 by 20, less the bridge voltage. The two phases' strobes differ by up to
-86 % of the ripple (2.37 mV at the largest ripple, 3.04 mV), since out
+87 % of the ripple (3.04 mV at the largest ripple, 3.97 mV), since out
 follows the ripple's triangle about 0.5 us late, so an ADC that converts
 one strobe alone sees half that split as offset (sabinamp design notes,
-section 19.7). The timing of clk, chop
+section 19.7).
+
+The settling after chop toggles was read on the channel without mismatch,
+where a change of mode moves out by well under 1 mV, so its 2.84 us are
+mostly the wait for the strobes after the change. On a chip out steps at
+each change of mode by 20 times the buffers' continuous offset, which
+chopping removes while chop is high and which returns when chop falls, and
+the step settles with the channel's bandwidth. That settling was not
+measured over mismatch.
+
+The timing of clk, chop
 and sample, the ripple's formula and the chopped noise curve come with the
 chopped mode's full section.
 
@@ -687,7 +701,7 @@ plan's power budget of 8.2 uW (sabinamp design notes, section 13).
 ==================  ==============================  ============================================================
 Device              Size                            Reason
 ==================  ==============================  ============================================================
-XMinv_p             pmos 0.15u/10u                  pd inverter, weak and long, drives only gates
+XMinv_p             pmos 2u/0.5u                    pd inverter, stiff enough that the solver holds enable at slow
 XMinv_n             nmos 0.15u/1u                   pd inverter, leaks 0.05 nA with pd low
 XMswitch            pmos 1u/0.5u                    series switch on iref, vds 5 mV at 200 nA
 XMshift             nmos 0.5u/4u                    W/L of 1/8 lifts the cascode gates by 336 mV
@@ -696,7 +710,14 @@ XMclamp             nmos 0.3u/0.5u                  holds the mirror gates at vs
 XMa1_c to XMa3_c    nmos 0.5u/4u                    cascode of each output leg, vds 400 mV against vdsat 136 mV
 XMa1_1 to XMa3_3    nmos 1.7u/10u each              the reference's composite at 1.7u of 2u, 167 nA a leg
 XMpull_a1 to a3     pmos 0.3u/2u                    pull each ib line to vdd in power-down, 0.4 pA when off
+XRt1-6, XRb1-5      rhigh 0.5u x 150u each          vcas tap, 5 of 11 units of ref, 0.205 to 0.207 V at every corner and crossing
+XMvcas              nmos 0.5u/4u                    opens the tap in power-down, 24 kOhm on, long for its leakage
 ==================  ==============================  ============================================================
+
+The vcas tap draws 84 nA from ref at tt, 60 nA at slow and 131 nA at fast,
+and nothing in power-down. These currents come from an operating point of
+the channel at each corner (``signoff sim`` of a scratch deck, not
+committed), and the power row counts the tap at vdd.
 
 8.3 Resistor networks
 ---------------------

@@ -1115,31 +1115,51 @@ copy of the tree with these sizes).
 19.2 Cascode gate line
 ----------------------
 
-vcas is referred to vss. Two replica legs were tried first, each an NMOS
-stack at the second stage's current density less a PMOS diode at a low
-density. With the diode on the vdd well its source sat at 0.37 V, 0.2 V
-below the cascodes' sources, and the extra body effect raised its vsg so
-far that vcas came out near 0.045 V at every corner, with its sink in
-triode. With the diode's body on its own source vcas rose only to 0.13 V.
-The leg that was kept is a copy of iref through rppd. A composite NMOS
-mirror sinks 50 nA from a PMOS diode, a four-unit PMOS mirror feeds 200 nA
-into a 1.0 MOhm rppd resistor (0.5u by 1925u), and a pull-up holds the PMOS
-mirror off in power-down, when the resistor ties vcas to vss. rppd reads
-9 % high at slow and 9 % low at fast, but the mirror's copy moves the other
-way (165 nA at slow, 229 nA at fast), so vcas reads 0.195, 0.176 and
-0.204 V at tt, slow and fast, inside each window. The leg adds 0.3 uW at
-tt.
+vcas is referred to vss. The window in which every pair and cascode of
+both buffers keeps 20 mV over vdsat at balance and 0 mV at both full-scale
+ends is listed below for each corner and crossing. Each was read with an
+ideal source on vcas, stepped by 10 mV from 0.12 to 0.28 V, in ph low, with
+the sign-off header of the corner (``signoff sim`` of a scratch deck, not
+committed). The cascodes set the lower edge and the pairs the upper.
+
+====================  ===================  ====================
+Corner                Window               vcas from the tap
+====================  ===================  ====================
+tt                    0.12 V or less to    0.2057 V
+                      0.24 V
+slow                  0.12 V or less to    0.2052 V
+                      0.26 V
+fast                  0.17 to 0.22 V       0.2067 V
+fast_low_supply       0.19 to 0.22 V       0.2068 V
+slow_fast_passives    0.12 V or less to    0.2057 V
+                      0.26 V
+fast_slow_passives    0.17 to 0.22 V       0.2060 V
+====================  ===================  ====================
+
+Every window holds 0.19 to 0.22 V, and only the hot, fast ones are narrow.
+vcas is therefore a fixed fraction of ref: a string of 11 equal rhigh
+units (0.5u by 150u, about 480 kOhm each) from ref to vss, tapped after 6,
+gives 0.205 to 0.207 V at every corner and crossing (the right-hand
+column, from an operating point of the channel in a second scratch deck).
+The ratio does not move with the resistor corner or the MOS corner, and
+from rhigh's matching of 4.8 % um over 75 um2 a unit the tap's sigma is
+about 0.4 mV, an estimate that no run checked on its own. The string draws
+84 nA from ref at tt (60 nA at slow, 131 nA at fast), which the power
+bench counts at vdd. An NMOS
+switch (0.5u/4u, 24 kOhm) at the foot of the string opens in power-down,
+so vcas then rests at ref and the string draws nothing. The tap's source
+resistance is about 1.3 MOhm.
 
 The headroom bench reads the smallest margin of both buffers' pairs and
 cascodes in each static phase. The figures below are from the clean-clone
-CI run of 2026-12-26, with the 2 um cascodes of section 19.1. Over 30
-samples at fast the smallest margin at the ends is 18.3 mV (sample 3).
+CI run at 20d9fdf, with the 2 um cascodes of section 19.1. Over 30 samples
+at fast the smallest margin at the ends is 19.3 mV (sample 30).
 
 =====================================  ==========  ==========  ==========
 Margin over vdsat                      tt          slow        fast
 =====================================  ==========  ==========  ==========
-At balance, both phases                60.3 mV     89.8 mV     33.5 mV
-At the full-scale ends, both phases    49.6 mV     79.0 mV     22.7 mV
+At balance, both phases                51.8 mV     67.1 mV     31.7 mV
+At the full-scale ends, both phases    41.0 mV     56.4 mV     20.9 mV
 =====================================  ==========  ==========  ==========
 
 At fast the first stage's NMOS top device XMoutt reads about 0 mV of margin
@@ -1236,18 +1256,18 @@ listed below, where "tight" is gear with reltol 1e-4, abstol 1e-13, vntol
      - ran, the setting kept: 9 to 10 minutes a corner, and within
        0.00006 dB of the default solver
 
-The figures are listed below from the same CI run. With the 1 um cascodes
+The figures are listed below from the clean-clone CI run at 20d9fdf. With the 1 um cascodes
 and the window from 20.5 us, ``signoff sim`` had read 25.979, 25.988 and
 25.944 dB at tt, slow and fast.
 
 =====================================  ==========  ==========  ==========
 Figure                                 tt          slow        fast
 =====================================  ==========  ==========  ==========
-Gain between the full-scale ends       25.981 dB   25.989 dB   25.948 dB
-Signed gain at 12.5 C                  19.871      19.892      19.739
-Signed gain at 38.5 C                  19.947      19.963      19.927
+Gain between the full-scale ends       25.981 dB   25.989 dB   25.947 dB
+Signed gain at 12.5 C                  19.870      19.891      19.739
+Signed gain at 38.5 C                  19.946      19.963      19.926
 Strobes averaged at each end           4           4           4
-Power, larger of the two ends          9.73 uW     8.91 uW     10.93 uW
+Power, larger of the two ends          9.53 uW     8.74 uW     10.74 uW
 =====================================  ==========  ==========  ==========
 
 The power is averaged over the window's two chop periods at each end, with
@@ -1302,11 +1322,12 @@ With the current in its own bench, the startup bench releases pd at 20 us
 after 12 clk cycles and runs to 1020 us, 1000 us after the release as
 before. A ``signoff sim`` run of the pd bench took 60 s at fast.
 
-At fast the current is 30.2 nA against the 50 nA row and the aim of
+At fast the current is 31.8 nA against the 50 nA row and the aim of
 40 nA: 5.6 nA in the header (which feeds the clamp), 3.5 nA in the
-always-on stage's other devices on vdd, and 21.1 nA in the rest of the
-channel. At tt and slow it is 1.36 and 0.27 nA (clean-clone CI run at
-3a44233).
+always-on stage's other devices on vdd, and 22.8 nA in the rest of the
+channel. At tt and slow it is 1.39 and 0.28 nA (clean-clone CI run at
+20d9fdf). Of the channel's share, the vcas tap's switch leaks about
+2.4 nA at fast (an operating point in a scratch deck).
 
 19.7 The core in Icarus in the channel
 --------------------------------------
@@ -1340,15 +1361,15 @@ the step is common to both ends and drops out of the gain.
 =============================================  ===================  ===============
 Figure, core in Icarus                         Result               Limit
 =============================================  ===================  ===============
-Offset sigma at the strobes, 30 samples, tt    0.0468 mV            at most 0.1 mV
-Ripple at out, worst of 30 samples, tt         3.04 mV              at most 8 mV
-Gain at 3 sigma, 30 samples, fast              25.830 to 26.067 dB  25.6 to 26.4 dB
+Offset sigma at the strobes, 30 samples, tt    0.0501 mV            at most 0.1 mV
+Ripple at out, worst of 30 samples, tt         3.97 mV              at most 8 mV
+Gain at 3 sigma, 30 samples, fast              25.838 to 26.074 dB  25.6 to 26.4 dB
 =============================================  ===================  ===============
 
-The figures are from the clean-clone CI run at 3a44233. The continuous
-offset's sigma is 0.54 mV (offset row, same run), so chopping takes it
-down about 12 times. The offset bench's drift_uv read 12 uV of out at
-most (0.6 uV at the input).
+The figures are from the clean-clone CI run at 20d9fdf. The continuous
+offset's sigma is 0.47 mV (offset row, same run), so chopping takes it
+down about 9 times. The offset bench's drift_uv read 23 uV of out at
+most (1.2 uV at the input).
 
 The settling bench (``benches/chop_settle.sp``) runs the low full-scale
 end with clk at 1.2 MHz throughout: chop rises at 0.6 us, falls at 60 us
@@ -1357,9 +1378,9 @@ high. ``benches/chop_settle.py`` reads the written waveforms and takes,
 for each change, the time until out stays within 1 mV of its final value,
 at the strobes in the chopped mode (each phase against its own final
 value) and everywhere in the continuous mode. The figures below come from
-``signoff sim signoff/sabinamp.toml chop_settle --corner C --samples 0``
-at each corner; the first version ran to 430 us and took 150 s at tt, and
-the run now ends at 290 us, 100 us after the pulse, in 55 s.
+the clean-clone CI run at 20d9fdf. The first version ran to 430 us and
+took 150 s at tt, and the run now ends at 290 us, 100 us after the pulse,
+in 55 s.
 
 =====================================  ==========  ==========  ==========
 Settling to 1 mV at the strobes        tt          slow        fast
@@ -1367,26 +1388,31 @@ Settling to 1 mV at the strobes        tt          slow        fast
 chop rising, first time                2.84 us     2.84 us     2.84 us
 chop falling (continuous)              0 us        0 us        0 us
 chop rising again, clk running         2.61 us     2.61 us     2.61 us
-After a 10 us pd pulse, chopped        41.3 us     35.4 us     51.3 us
+After a 10 us pd pulse, chopped        41.3 us     35.4 us     47.9 us
 =====================================  ==========  ==========  ==========
 
 Without mismatch the offset's step is small, so each change of mode is
 within 1 mV at its first or second strobe; after the pd pulse the channel
 starts up as from the startup bench's release. With chop falling the
-continuous output is within 1 mV at once.
+continuous output is within 1 mV at once. On a chip each change of mode
+steps out by 20 times the buffers' continuous offset, and the step
+settles with the channel's bandwidth. That settling was not measured over
+mismatch.
 
 The 0.8 MHz record (``make records``, bench chop_clk_low, the gain bench
 with a clk period of 1.25 us) read 25.982, 25.990 and 25.951 dB between
 the full-scale ends at tt, slow and fast, against 25.981, 25.989 and
-25.948 dB at 1.2 MHz with the core as transistors (chop bench).
+25.947 dB at 1.2 MHz with the core as transistors (chop bench, clean-clone
+CI run at 20d9fdf). The record was run again on 20d9fdf's cells with
+``signoff sim records/sabinamp.toml chop_clk_low`` and read the same.
 
 The strobes do not fall where the ripple crosses its mean. The ripple is
 the triangle of the buffers' offset integrated on their compensation
 capacitors, but A3 and the output follow it about 0.5 us late, about 54
 degrees at fchop of 300 kHz, so the two phases' strobes read different
 values: over the 30 samples of the offset row the split between them is
-up to 86 % of the ripple, 2.37 mV in the sample of the largest ripple
-(3.04 mV). The mean of both phases cancels it, as the offset
+up to 87 % of the ripple, 3.04 mV in the sample of the largest ripple
+(3.97 mV). The mean of both phases cancels it, as the offset
 row reads; an ADC that converts one strobe alone sees half the split as
 an extra offset. Moving the strobe is a change of the clock logic (section
 19.10).
@@ -1457,12 +1483,31 @@ noise run checks it.
      - 140 us of chopped running after the pd pulse, where 100 us show the
        settled strobes.
      - The run ends at 290 us.
+   * - The binding CMRR limit over 30 samples read 53.69 dB (sample 14,
+       12 of 30 samples below 65 dB) at the crossing fast_slow_passives
+       (ff, 1.14 V, 85 C, slow passives), in the row of
+       signoff/sabinamp_crossing.toml. The project's crossing runs had
+       not been repeated since the chopped buffers entered the channel.
+     - vcas was a copy of iref through a 1.0 MOhm rppd. The copy rose
+       with the MOS corner (229 nA at fast) while rppd fell with the
+       resistor corner, and the two cancelled only while both corners
+       moved together. There vcas read 0.249 V against a window of 0.17
+       to 0.22 V, the input pairs left saturation, and each buffer's
+       common-mode gain grew with its mismatch.
+     - vcas is a tap of ref (section 19.2). A first tap with its switch at
+       ref left the headroom bench no operating point at slow with ph
+       high. With the switch at the foot, one sample of 30 at slow found
+       none in the ac, cmrr and offset benches, because dynamic gmin
+       stepping pulled down enable, which the 0.15u/10u inverter drove,
+       and opened the switch. The inverter's PMOS is now 2u/0.5u, and
+       every sample converges. The row reads 67.58 dB at worst (sample
+       10) in the clean-clone CI run at 20d9fdf.
 
 19.10 Open points
 -----------------
 
 - In the continuous mode vddl stays on and the core leaks in reset, 7.5 nA
-  at tt and 163 nA at fast. The power row counts it (9.22 uW at tt against
+  at tt and 163 nA at fast. The power row counts it (9.03 uW at tt against
   8.12 uW before the chopped buffers, whose tail carries half again the
   plain cell's current).
 - The strobes sit about 54 degrees away from the ripple's crossings of

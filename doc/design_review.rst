@@ -9,7 +9,8 @@ The plan was reviewed before design work began by working concrete cases
 through it at the worst corner. The findings, their fixes and the run that
 covers each are given in the following table. "Full run" means
 ``signoff run signoff/sabinamp.toml`` with the difference amplifier
-extracted, and the figures quoted are its worst corner.
+extracted, and the figures quoted are its worst corner in the clean-clone
+CI run at 20d9fdf.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +29,7 @@ extracted, and the figures quoted are its worst corner.
        feedback leg (fb) as separate pins, joined in the channel. The
        stability deck wires the channel from its blocks with a probe at each
        op-amp output.
-     - Stability bench with A3 extracted, 64.1 degrees at fast, and the
+     - Stability bench with A3 extracted, 64.2 degrees at fast, and the
        diffamp_loop bench on the extracted cell alone, 65.3 degrees at fast.
        Before the fixes of section 3 the schematic read 57.7 degrees.
    * - R2
@@ -45,10 +46,10 @@ extracted, and the figures quoted are its worst corner.
      - high
      - Self-cascoded (composite) mirror and a second stage whose vgs holds the
        first-stage output at 0.34 V or more.
-     - Own rows first_stage (0.344 V at fast) and saturation (32.6 mV at
-       fast since section 3's case C1), and the loaded open-loop gain rows.
-       The buffers' 66 dB aim is missed at fast (60.9 dB) and is on the
-       pending list.
+     - Own rows first_stage (0.344 V at fast) and saturation (31.7 mV at
+       fast since section 3's case C1), and the loaded open-loop gain rows,
+       69.1 dB at fast for the buffers since their cascodes (section 4,
+       Repair 3).
    * - R4
      - Breaking one buffer hides the common-mode loop, where both buffers are
        followers through R2.
@@ -77,7 +78,7 @@ extracted, and the figures quoted are its worst corner.
      - medium
      - Quad legs of 1 MOhm, and the open-loop gain is measured in place with
        the real loads.
-     - Ac bench rows aol_buffer and aol_diffamp. The gain row reads 25.89 dB
+     - Ac bench rows aol_buffer and aol_diffamp. The gain row reads 25.97 dB
        at fast. The model, built on the loaded open-loop gains, agrees with
        the channel within 0.001 dB at every corner (model bench).
    * - R8
@@ -186,29 +187,30 @@ crossing runs. The design notes give the attempts behind each.
        6.3 mV, so some parts left saturation.
      - The triode stack under the mirror's top devices widened from 4.5 um
        to 6 um, so it drops less (design notes, section 7).
-     - Own row saturation at 20 mV or more at every corner (32.6 mV at
+     - Own row saturation at 20 mV or more at every corner (31.7 mV at
        fast), and own row saturation_mismatch over 30 samples at fast
-       (27.9 mV at worst).
+       (26.5 mV at worst).
    * - C2
      - A3's margin was 57.7 degrees at fast and at ss, 1.14 V, -20 C with
        fast passives, which left 2.7 degrees for the drawn cell's parasitics.
      - Rz raised from 125 kOhm to 187 kOhm (design notes, section 8).
-     - Stability bench at every corner (64.1 degrees at worst, at fast)
-       and the crossing runs (64.1 degrees at worst).
+     - Stability bench at every corner (64.2 degrees at worst, at fast)
+       and the crossing runs (64.2 degrees at worst).
    * - C3
      - The gain row had 0.26 dB left at fast, because the buffers' loaded
        open-loop gain was 59.8 dB there.
      - The gain network's units went to 46 kOhm, which lightens the
-       buffers' load (61.9 dB at fast then, 60.9 dB now). The open-loop
-       gain aim of 66 dB stays on the pending list with its attempts.
-     - Gain and function rows with A3 extracted (25.89 and 25.88 dB at
-       fast), and the crossing runs (25.88 dB at worst).
+       buffers' load (61.9 dB at fast then). The open-loop gain aim of
+       66 dB was met later by the chopped buffers' cascodes (section 4,
+       Repair 3).
+     - Gain and function rows with A3 extracted (25.97 and 25.96 dB at
+       fast), and the crossing runs (25.96 dB at worst).
    * - C4
      - The gain spread over mismatch reached 25.598 dB at 3 sigma below the
        mean at fast, set mostly by R1's two 16.8 um2 units.
      - Gain network units of 65.8 um2 (1.4u x 47u), four times the area.
      - Own row gain_spread, 3 sigma about the mean of 30 samples at tt,
-       slow and fast (25.75 dB at worst).
+       slow and fast (25.85 dB at worst).
 
 4. Cases from the review of the chopped mode
 ============================================
@@ -221,7 +223,7 @@ design notes, section 19), and the column on coverage gives the rows that
 now run. "Scratch run" means a run made during design and not part of the
 sign-off, figures marked ``signoff sim`` come from that command on one
 bench at the corners named, and "CI run" is the clean-clone run of the
-test command at 3a44233.
+test command at 20d9fdf.
 
 .. list-table::
    :header-rows: 1
@@ -236,33 +238,34 @@ test command at 3a44233.
      - Two swaps on the signal path (CH1, CH2), and CH3 only exchanges the
        mirror's triode stacks, as in ``sabinamp_opamp_chop``.
      - Own rows chop_gain_inp_ph_low, chop_gain_inn_ph_low,
-       chop_gain_inp_ph_high, chop_gain_inn_ph_high (19.874 at worst,
+       chop_gain_inp_ph_high, chop_gain_inn_ph_high (19.873 at worst,
        fast) and chop_pm_buffer_p_ph_high, chop_pm_buffer_n_ph_high
        (59.0 degrees at worst, slow) on the stability bench, every
        corner (CI run). The planted fault ch2_swap_crossed (CH2's swap
        switches wired as its pass switches) is caught by
        chop_gain_inp_ph_high. The ph-high phase of the stability bench held
-       ph low until this run (sabinamp design notes, section 19.9).
+       ph low before the repair in the sabinamp design notes, section
+       19.9.
    * - R14
      - Switches on the first-stage output cost 9 dB of gain.
      - No switch on the first-stage output or the mirror's gate, and PMOS
        cascodes with CH2 at their sources.
      - function_chop at every corner with the core as transistors
-       (25.948 to 25.989 dB, CI run), and own row chop_gain_spread, 3
-       sigma over 30 samples at fast with the core in Icarus (25.830 to
-       26.067 dB, CI run).
+       (25.947 to 25.989 dB, CI run), and own row chop_gain_spread, 3
+       sigma over 30 samples at fast with the core in Icarus (25.838 to
+       26.074 dB, CI run).
    * - R15
      - The charge-injection residual was understated 18 times.
      - Equal minimum-size NMOS switches in CH1, a 0.1 fC budget.
      - Own row chop_offset, sigma over 30 samples at tt with the core in
-       Icarus (0.0468 mV against 0.1 mV, CI run).
+       Icarus (0.0501 mV against 0.1 mV, CI run).
    * - R16
      - No fixed divider held the chopping window over a 4:1 clock range.
      - clk held to 0.8 to 1.2 MHz and divided by 4, with a sample strobe
        in the middle of each half period.
      - Own row chopclk_checks at every corner (fchop 300 kHz and 50.01 %
        duty at clk 1.2 MHz), own rows chop_offset and chop_ripple at clk
-       1.2 MHz (3.04 mV of ripple at worst, CI run), and the 0.8 MHz
+       1.2 MHz (3.97 mV of ripple at worst, CI run), and the 0.8 MHz
        record of the chopped gain (25.951 dB at fast from ``signoff sim``).
        The logic bench is not built (pending).
    * - R17
@@ -271,16 +274,16 @@ test command at 3a44233.
        supply cut while pd is high (R21, R22).
      - Own row chopclk_pd_current with clk running (9.42 nA at fast from
        ``signoff sim``), and pd_current in the channel from the pd bench
-       with clk running (30.2 nA at fast, CI run).
+       with clk running (31.8 nA at fast, CI run).
    * - R18
      - The logic's state at a DC operating point was undefined.
      - pd high or chop low holds every flop in asynchronous reset.
      - Rest states of own row chopclk_checks with pd high and with chop
        low, clk running and stopped. Every continuous bench of the channel
-       prints ph, which reads at most 21 uV in the CI run, and own rows
+       prints ph, which reads at most 22 uV in the CI run, and own rows
        chop_settle_toggle and chop_settle_pd read the channel back within
-       1 mV after chop toggles (2.84 us) and after a pd pulse (51.3 us at
-       worst, fast), from ``signoff sim`` at each corner.
+       1 mV after chop toggles (2.84 us, on the channel without mismatch)
+       and after a pd pulse (47.9 us at worst, fast) in the CI run.
    * - Repair 1
      - An open iref read as a balanced bridge (out near 0.42 to 0.46 V).
      - ``sabinamp_irefmonitor`` pulls out to vss when the iref pin falls
@@ -333,8 +336,8 @@ with the channel's Icarus view (section 19.7 of the design notes).
      - vcas referred to vss, about 30 mV more headroom in the chopped cell
        at fast, and a leg that holds the window left.
      - The pair and cascodes on a vdd well and CH2 as PMOS switches, and
-       vcas from a copy of iref through rppd (0.176 to 0.204 V). Own rows
-       chop_sat_balance (33.5 mV at worst, fast), chop_sat_end (22.7 mV,
+       vcas a tap of ref (0.205 to 0.207 V, R32). Own rows
+       chop_sat_balance (31.7 mV at worst, fast), chop_sat_end (20.9 mV,
        fast) and chop_sat_end_mismatch over 30 samples at fast, on the
        headroom bench in both phases.
    * - R20
@@ -356,7 +359,7 @@ with the channel's Icarus view (section 19.7 of the design notes).
        sensor is enabled by run.
      - chopclk_checks holds vddl below 50 mV with pd high (0.17 to
        0.21 mV), and pd_current in the channel with the core behind its
-       clamped supply and clk running (30.2 nA at fast, CI run).
+       clamped supply and clk running (31.8 nA at fast, CI run).
    * - R22
      - The power-down budget left about 5 nA for the always-on stage.
      - medium
@@ -364,8 +367,8 @@ with the channel's Icarus view (section 19.7 of the design notes).
        long PMOS wherever a device is off in power-down.
      - pd_current at every corner from the pd bench with clk running,
        which prints the shares at fast: 5.6 nA in the header and clamp,
-       3.5 nA in the rest of the always-on stage and 21.1 nA in the
-       channel, 30.2 nA in all against the aim of 40 nA (CI run). Own row
+       3.5 nA in the rest of the always-on stage and 22.8 nA in the
+       channel, 31.8 nA in all against the aim of 40 nA (CI run). Own row
        chopclk_pd_current, 25 nA (9.42 nA at fast).
    * - R23
      - An RTL divider that never leaves the unknown state passes a
@@ -388,3 +391,26 @@ with the channel's Icarus view (section 19.7 of the design notes).
        and 68 nA at fast and slow but found no operating point at tt, so
        pd_current cannot be the fault's catch (the clean-clone run at
        23062f3).
+
+6. Cases from the review of the chopped channel
+===============================================
+
+The chopped channel was reviewed again once it had landed. The case below
+was found by a run at a crossing of the specification's ranges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - At ff, 1.14 V, 85 C with slow passives vcas read 0.249 V, the pairs
+       left saturation and CMRR fell to 53.7 dB.
+     - high
+     - vcas a tap of ref.
+     - cmrr_fast_slow_passives over 30 samples, 67.6 dB at worst (CI
+       run).

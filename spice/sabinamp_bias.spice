@@ -36,14 +36,13 @@ XMa3_2    a3_s1 mirror_gate a3_s2 vss sg13_lv_nmos w=1.7u l=10u
 XMa3_3    a3_s2 mirror_gate vss   vss sg13_lv_nmos w=1.7u l=10u
 
 * cascode gate line
-* vcas is a tap of ref, 5 of 11 equal rhigh units, 0.205 V at every corner.
-* At ff and 85 C the buffers keep their pairs and cascodes saturated only for
-* vcas from about 0.19 to 0.23 V. A copy of iref through rppd left that
-* window wherever the passives and the transistors moved apart, and the
-* ratio holds whatever either does. The switch sits at the foot, because a
-* switch at ref left the solver no operating point at slow with ph high. In
-* power-down it opens, and vcas rests at ref with no current.
-XRt1      ref   t1     vss rhigh w=0.5u l=150u b=0              ; 6 units, ref to vcas, 85 nA at tt
+* vcas is a tap of ref, 5 of 11 equal rhigh units, 0.205 to 0.207 V. At ff
+* and 85 C the buffers keep their pairs and cascodes saturated only for vcas
+* from about 0.19 to 0.22 V, whatever the passives do, and a ratio of like
+* resistors holds it there at every corner. The switch sits at the foot,
+* since a switch at ref left the solver no operating point at slow with ph
+* high. In power-down it opens, and vcas rests at ref with no current.
+XRt1      ref   t1     vss rhigh w=0.5u l=150u b=0              ; 6 units, ref to vcas, 84 nA at tt
 XRt2      t1    t2     vss rhigh w=0.5u l=150u b=0
 XRt3      t2    t3     vss rhigh w=0.5u l=150u b=0
 XRt4      t3    t4     vss rhigh w=0.5u l=150u b=0

@@ -1,10 +1,10 @@
 # sabinamp
 
-sabinamp is a microwatt three-op-amp instrumentation amplifier IP for IHP SG13G2. It reads an NTC thermistor bridge into a slow ADC with a differential gain of 20 (26 dB) and draws 9.22 uW from 1.2 V. The output is ref + 20 (inp - inn), so a ±12 mV bridge around a 0.45 V reference spans 0.21 to 0.69 V into the ADC's 2 pF sampling capacitor. With chop high the input buffers chop at clk / 4, and sample strobes the ADC in the middle of each half period. With chop low the channel is continuous.
+sabinamp is a microwatt three-op-amp instrumentation amplifier IP for IHP SG13G2. It reads an NTC thermistor bridge into a slow ADC with a differential gain of 20 (26 dB) and draws 9.03 uW from 1.2 V. The output is ref + 20 (inp - inn), so a ±12 mV bridge around a 0.45 V reference spans 0.21 to 0.69 V into the ADC's 2 pF sampling capacitor. With chop high the input buffers chop at clk / 4, and sample strobes the ADC in the middle of each half period. With chop low the channel is continuous.
 
 ## 1 Block diagram
 
-Two non-inverting buffers (A1, A2) share an R2-R1-R2 network of 19 + 2 + 19 rhigh units, which sets their differential gain to exactly 20. A unity-gain difference amplifier (A3 with a matched quad of 1 MOhm rhigh legs) subtracts their outputs and adds the reference. One mirror tree copies the 200 nA reference into each op-amp at 0.84 of its value (167 nA), makes the buffers' cascode gate line vcas, and turns the channel off when pd is high. A monitor on the iref pin pulls out below the span when the reference current is missing, so that the ADC never reads a lost reference as a temperature. The clock core divides clk by 4 on its own supply vddl, which is cut and clamped in power-down, and the always-on stage gates ph, phb and sample with run = chop and not pd.
+Two non-inverting buffers (A1, A2) share an R2-R1-R2 network of 19 + 2 + 19 rhigh units, which sets their differential gain to exactly 20. A unity-gain difference amplifier (A3 with a matched quad of 1 MOhm rhigh legs) subtracts their outputs and adds the reference. One mirror tree copies the 200 nA reference into each op-amp at 0.84 of its value (167 nA) and turns the channel off when pd is high, and a tap of ref on a string of rhigh units holds the buffers' cascode gate line vcas at 0.205 to 0.207 V. A monitor on the iref pin pulls out below the span when the reference current is missing, so that the ADC never reads a lost reference as a temperature. The clock core divides clk by 4 on its own supply vddl, which is cut and clamped in power-down, and the always-on stage gates ph, phb and sample with run = chop and not pd.
 
 ```
             +------+ outp                          +-----------+
@@ -20,7 +20,7 @@ Two non-inverting buffers (A1, A2) share an R2-R1-R2 network of 19 + 2 + 19 rhig
             +------+ outn                          +-----------+
                ^ ph, phb, vcas (A1 and A2)
 
- iref, pd ---> bias tree ---> 167 nA to each of A1, A2, A3, and vcas
+ iref, pd, ref ---> bias tree ---> 167 nA to each of A1, A2, A3, and vcas
 
                       vddl (cut and clamped while pd is high)
                        |
@@ -40,7 +40,7 @@ A3 is a two-stage Miller cell: a PMOS input pair on an NMOS self-cascoded mirror
 | sabinamp_opamp_chop | spice/sabinamp_opamp_chop.spice | the op-amp with PMOS cascodes and three choppers (A1, A2) |
 | sabinamp_chopper | spice/sabinamp_chopper.spice | four NMOS switches that pass or swap two nets (CH1, CH3) |
 | sabinamp_chopper_p | spice/sabinamp_chopper_p.spice | four PMOS switches, the same for the pair's drains (CH2) |
-| sabinamp_bias | spice/sabinamp_bias.spice | mirror tree with power-down, and vcas from a copy of iref through rppd |
+| sabinamp_bias | spice/sabinamp_bias.spice | mirror tree with power-down, and vcas as a tap of ref on 11 rhigh units |
 | sabinamp_gainnet | spice/sabinamp_gainnet.spice | R2-R1-R2, 46 kOhm rhigh units |
 | sabinamp_quad | spice/sabinamp_quad.spice | four 1 MOhm rhigh legs with dummies |
 | sabinamp_irefmonitor | spice/sabinamp_irefmonitor.spice | open-iref detector that pulls out low |
@@ -60,7 +60,7 @@ The drawn difference amplifier is 157.5 um by 122.3 um (19269 um2). Its quad sta
 
 ## 2 Results
 
-The table below gives every row of the specification and the project's own rows from one `signoff run` of each configuration on a clean clone (CI run 2026-12-26 at 3a44233). The channel rows come from `signoff run signoff/sabinamp.toml`, in which the difference amplifier is its extracted layout (capacitance only) and A1, A2, the bias tree, the gain network and the clock logic are schematics with estimated wire loads, the clock core as the kit's standard-cell transistors. This view is called "A3 extracted" below, and "A3 extracted, core in Icarus" where the core is its routed netlist in Icarus. Every continuous row is read with chop low. The block row comes from `signoff run signoff/sabinamp_diffamp.toml` on the extracted cell alone, which also passes DRC on the kit's deck and LVS. Each figure is the worst of the typical, slow and fast corners unless a corner is named. The model rows compare the real-number model (model/sabinamp.sv), whose parameters the model bench takes from block runs at each corner, with the channel in the same run. The datasheet, doc/datasheet.rst, gives the new pins and the chopped figures measured so far, and otherwise still the figures of the channel before the chopped buffers entered it.
+The table below gives every row of the specification and the project's own rows from one `signoff run` of each configuration on a clean clone (CI run 2026-12-26 at 20d9fdf). The channel rows come from `signoff run signoff/sabinamp.toml`, in which the difference amplifier is its extracted layout (capacitance only) and A1, A2, the bias tree, the gain network and the clock logic are schematics with estimated wire loads, the clock core as the kit's standard-cell transistors. This view is called "A3 extracted" below, and "A3 extracted, core in Icarus" where the core is its routed netlist in Icarus. Every continuous row is read with chop low. The block row comes from `signoff run signoff/sabinamp_diffamp.toml` on the extracted cell alone, which also passes DRC on the kit's deck and LVS. The CMRR row at fast transistors with slow passives (ff, 1.14 V, 85 C, resistors and capacitors wcs), a crossing of the specification's ranges, comes from `signoff run signoff/sabinamp_crossing.toml` in the same view as the channel rows. Each figure is the worst of the typical, slow and fast corners unless a corner is named. The model rows compare the real-number model (model/sabinamp.sv), whose parameters the model bench takes from block runs at each corner, with the channel in the same run. The datasheet, doc/datasheet.rst, gives the new pins and the chopped figures measured so far, and otherwise still the figures of the channel before the chopped buffers entered it.
 
 | Row | Limit | Result | Worst at | Bench | View |
 |---|---|---|---|---|---|
@@ -70,17 +70,18 @@ The table below gives every row of the specification and the project's own rows 
 | Phase margin, inn buffer | at least 55 deg | 59.5 deg | slow | stability | A3 extracted |
 | Phase margin, difference amplifier | at least 55 deg | 64.2 deg | fast | stability | A3 extracted |
 | Phase margin, difference amplifier alone | at least 55 deg | 65.3 deg | fast | diffamp_loop | extracted |
-| CMRR at 100 Hz, 30 samples a corner | at least 65 dB | 66.5 dB | fast, sample 14 | cmrr | A3 extracted |
-| Offset sigma, 30 samples | at most 1.5 mV | 0.54 mV | tt | offset | A3 extracted |
-| Power | at most 12 uW | 9.22 uW | tt | power | A3 extracted |
+| CMRR at 100 Hz, 30 samples a corner | at least 65 dB | 67.7 dB | fast, sample 10 | cmrr | A3 extracted |
+| CMRR at 100 Hz, 30 samples, fast transistors with slow passives | at least 65 dB | 67.6 dB | fast_slow_passives, sample 10 | cmrr | A3 extracted |
+| Offset sigma, 30 samples | at most 1.5 mV | 0.47 mV | tt | offset | A3 extracted |
+| Power | at most 12 uW | 9.03 uW | tt | power | A3 extracted |
 | Noise at 1 kHz | at most 300 nV/rtHz | 194 nV/rtHz | tt | noise | A3 extracted |
 | Full-scale sweep gain, typical | 25.6 to 26.4 dB | 25.99 dB | tt | function | A3 extracted |
 | Full-scale sweep gain | 25.6 to 26.4 dB | 25.96 dB | fast | function | A3 extracted |
-| Start-up after pd release | at most 500 us | 53.3 us | fast | startup | A3 extracted |
-| Model gain against transistors | at most 0.2 dB | 0.0002 dB | fast | model | model and A3 extracted |
+| Start-up after pd release | at most 500 us | 51.1 us | fast | startup | A3 extracted |
+| Model gain against transistors | at most 0.2 dB | 0.0003 dB | fast | model | model and A3 extracted |
 | Chopped full-scale gain, clk 1.2 MHz | 25.6 to 26.4 dB | 25.95 dB (25.95 to 25.99) | fast | chop | A3 extracted |
 | Noise, stretch | at most 150 nV/rtHz | 194 nV/rtHz, missed | tt | noise | A3 extracted |
-| CMRR, stretch | at least 80 dB | 66.5 dB, missed | fast, sample 14 | cmrr | A3 extracted |
+| CMRR, stretch | at least 80 dB | 67.7 dB, missed | fast, sample 10 | cmrr | A3 extracted |
 
 The own rows guard the design aims and the cases in which a broken channel would meet the rows above. They come from the same run of the channel. The model's rows judge the real-number model, whose parameters come from block decks with A3 extracted.
 
@@ -88,10 +89,10 @@ The own rows guard the design aims and the cases in which a broken channel would
 |---|---|---|---|---|---|
 | Signed gain at each full-scale end | 19.06 to 20.89 | 19.77 and 19.96 | fast | function | A3 extracted |
 | Settled output at each end after release | 19.06 to 20.89 | 19.77 and 19.96 | fast | startup | A3 extracted |
-| Current with pd high, clk running | at most 50 nA | 30.2 nA | fast | pd | A3 extracted |
-| Saturation margin | at least 20 mV | 32.5 mV | fast | ac | A3 extracted |
-| Saturation margin, 30 samples | at least 0 mV | 29.0 mV | fast, sample 12 | ac | A3 extracted |
-| Gain at 3 sigma, 30 samples a corner | 25.6 to 26.4 dB | 25.853 to 26.096 dB | fast | ac | A3 extracted |
+| Current with pd high, clk running | at most 50 nA | 31.8 nA | fast | pd | A3 extracted |
+| Saturation margin | at least 20 mV | 31.7 mV | fast | ac | A3 extracted |
+| Saturation margin, 30 samples | at least 0 mV | 26.5 mV | fast, sample 24 | ac | A3 extracted |
+| Gain at 3 sigma, 30 samples a corner | 25.6 to 26.4 dB | 25.850 to 26.092 dB | fast | ac | A3 extracted |
 | First-stage output | at least 0.2 V | 0.344 V | fast | ac | A3 extracted |
 | Loaded open-loop gain, buffers | at least 66 dB | 69.1 dB | fast | ac | A3 extracted |
 | Loaded open-loop gain, difference amplifier | at least 66 dB | 68.1 dB | fast | ac | A3 extracted |
@@ -110,18 +111,18 @@ The own rows guard the design aims and the cases in which a broken channel would
 | Failed checks of the clock logic, core in Icarus | 0 | 0 | tt | chopclk_icarus | schematic, core in Icarus |
 | Signed gain from inp and from inn, ph low and ph high | 19.06 to 20.89 | 19.87 | fast | stability | A3 extracted |
 | Phase margin of each buffer, ph high | at least 55 deg | 59.0 deg | slow | stability | A3 extracted |
-| Pairs' and cascodes' margin at balance, both phases | at least 20 mV | 33.5 mV | fast | headroom | A3 extracted |
-| The same at both full-scale ends | at least 0 mV | 22.7 mV | fast | headroom | A3 extracted |
-| The same at the ends, 30 samples | at least 0 mV | 18.3 mV | fast, sample 3 | headroom | A3 extracted |
-| Chopped power, clk 1.2 MHz | at most 11 uW | 9.73 uW | tt | chop | A3 extracted |
+| Pairs' and cascodes' margin at balance, both phases | at least 20 mV | 31.7 mV | fast | headroom | A3 extracted |
+| The same at both full-scale ends | at least 0 mV | 20.9 mV | fast | headroom | A3 extracted |
+| The same at the ends, 30 samples | at least 0 mV | 19.3 mV | fast, sample 30 | headroom | A3 extracted |
+| Chopped power, clk 1.2 MHz | at most 11 uW | 9.53 uW | tt | chop | A3 extracted |
 | Chopped noise at 1 kHz, estimate from .noise | at most 130 nV/rtHz | 110.4 nV/rtHz | tt | noise | A3 extracted, estimate |
-| Chopped offset sigma at the strobes, 30 samples | at most 0.1 mV | 0.0468 mV | tt | chop_offset | A3 extracted, core in Icarus |
-| Ripple at out, peak to peak, every sample of 30 | at most 8 mV | 3.04 mV | tt, sample 1 | chop_offset | A3 extracted, core in Icarus |
-| Chopped gain at 3 sigma, 30 samples | 25.6 to 26.4 dB | 25.830 to 26.067 dB | fast | chop_spread | A3 extracted, core in Icarus |
-| Back within 1 mV at the strobes after chop toggles, clk running | at most 500 us | 2.84 us | tt | chop_settle | A3 extracted, core in Icarus |
-| Back within 1 mV at the strobes after a 10 us pd pulse, chopped | at most 500 us | 51.3 us | fast | chop_settle | A3 extracted, core in Icarus |
+| Chopped offset sigma at the strobes, 30 samples | at most 0.1 mV | 0.0501 mV | tt | chop_offset | A3 extracted, core in Icarus |
+| Ripple at out, peak to peak, every sample of 30 | at most 8 mV | 3.97 mV | tt, sample 23 | chop_offset | A3 extracted, core in Icarus |
+| Chopped gain at 3 sigma, 30 samples | 25.6 to 26.4 dB | 25.838 to 26.074 dB | fast | chop_spread | A3 extracted, core in Icarus |
+| Back within 1 mV at the strobes after chop toggles, clk running, channel without mismatch | at most 500 us | 2.84 us | every corner | chop_settle | A3 extracted, core in Icarus |
+| Back within 1 mV at the strobes after a 10 us pd pulse, chopped | at most 500 us | 47.9 us | fast | chop_settle | A3 extracted, core in Icarus |
 
-The current with pd high at fast splits into 5.6 nA in the header and clamp of the core's supply, 3.5 nA in the rest of the always-on stage and 21.1 nA in the rest of the channel, as the pd bench prints at the operating point (30.2 nA in all). The stretch CMRR row is missed in 34 of 90 samples. The clock logic's own rows hold it alone, with the always-on stage as transistors and the core in each of its views (sabinamp design notes, section 18). The chopped buffers' rows and the changes that they needed are in the sabinamp design notes, section 19. In the chopped mode the two phases' strobes differ by up to 86 % of the ripple, as out follows the ripple about 0.5 us late (section 19.7 of the design notes); the offset row reads the mean of both phases. The chopped gain at clk 0.8 MHz, a record outside CI (`make records`, bench chop_clk_low, core in Icarus), is 25.982, 25.990 and 25.951 dB at tt, slow and fast.
+The current with pd high at fast splits into 5.6 nA in the header and clamp of the core's supply, 3.5 nA in the rest of the always-on stage and 22.8 nA in the rest of the channel, as the pd bench prints at the operating point (31.8 nA in all). The stretch CMRR row is missed in 51 of 90 samples. The clock logic's own rows hold it alone, with the always-on stage as transistors and the core in each of its views (sabinamp design notes, section 18). The chopped buffers' rows and the changes that they needed are in the sabinamp design notes, section 19. In the chopped mode the two phases' strobes differ by up to 87 % of the ripple, 3.04 mV in the sample of the largest ripple, as out follows the ripple about 0.5 us late (section 19.7 of the design notes). The offset row reads the mean of both phases. The settling after chop toggles is read on the channel without mismatch, where a change of mode moves out by well under 1 mV. On a chip out steps at each change of mode by 20 times the buffers' continuous offset, which chopping removes while chop is high, and the step settles with the channel's bandwidth. That settling was not measured over mismatch. The chopped gain at clk 0.8 MHz, a record outside CI (`make records`, bench chop_clk_low, core in Icarus), is 25.982, 25.990 and 25.951 dB at tt, slow and fast.
 
 The drawn block's own figures are listed below. Area and wiring capacitance come from the lvs and pex checks of `signoff run signoff/sabinamp_diffamp.toml`, and the kit rules from `make kit-rules` (tests/kit_rules.py on the built GDS).
 
@@ -135,6 +136,19 @@ The drawn block's own figures are listed below. Area and wiring capacitance come
 | Wide-line spacing violations (Metal1 to Metal5, TopMetal2) | 0 |
 
 Every figure not met, every part not built yet, and every fault found in the sign-off command or the kit's decks (rows whose reason starts with 'tool:') is listed in `signoff/pending`, which the test command prints. The design choices and the failures met on the way are in doc/design_notes.rst, the reviews in doc/design_review.rst, and the runs at the crossings of the supply, temperature and passive corners in doc/crossings.rst.
+
+The runs at the crossings of the supply, temperature and passive corners (`make crossings`, outside CI, on the cells of 20d9fdf, A3 extracted) give the figures below, each the worst of its bench at that crossing. fast_low_supply is ff at 1.14 V and 85 C with fast passives, slow_fast_passives is ss at 1.14 V and -20 C with fast passives, and fast_slow_passives is ff at 1.14 V and 85 C with slow passives.
+
+| Figure | Limit | fast_low_supply | slow_fast_passives | fast_slow_passives | Bench |
+|---|---|---|---|---|---|
+| Gain at 10 Hz | 25.6 to 26.4 dB | 25.96 dB | 25.98 dB | 25.98 dB | ac |
+| Bandwidth into 2 pF | at least 5 kHz | 19.0 kHz | 26.5 kHz | 16.5 kHz | ac |
+| Smallest phase margin of the three op-amps | at least 55 deg | 64.2 deg | 60.6 deg | 68.5 deg | stability |
+| Phase margin, difference amplifier alone | at least 55 deg | 65.3 deg | 67.0 deg | 73.4 deg | diffamp_loop |
+| CMRR at 100 Hz, 30 samples | at least 65 dB | 67.6 dB | 73.1 dB | 67.6 dB | cmrr |
+| Full-scale sweep gain | 25.6 to 26.4 dB | 25.96 dB | 25.98 dB | 25.98 dB | function |
+| Start-up after pd release | at most 500 us | 51.9 us | 39.3 us | 58.3 us | startup |
+| Pairs' and cascodes' margin at the ends, 30 samples | at least 0 mV | 17.2 mV | 54.3 mV | 19.2 mV | headroom |
 
 ## 3 Use
 
@@ -152,4 +166,4 @@ The project's tests, the kit-rule figures of the drawn block and the whole sign-
 make test
 ```
 
-`make model-check`, which `make test` also runs, runs the model's gain, recovery and full bridge sweep testbenches in Icarus on the model's typical defaults. `make plots` draws the datasheet's typical curves, and `make records` runs the recorded cases outside normal operation (ADC reconnect, pd pulse, supply ramp, open iref) and the chopped channel at clk 0.8 MHz, both outside CI. `make pair-noise` repeats the one-device noise run of the input pair. `make crossings` runs the channel's ac, stability, startup and function benches and the difference amplifier's loop bench at the crossings of the supply, temperature and passive corners, outside CI, and doc/crossings.rst gives their figures. `make logic` runs the kit's stock OpenROAD flow on the clock core (slow and fast Liberty) and writes its routed netlist into spice/sabinamp_chopcore.spice and spice/sabinamp_chopcore.v, outside CI. `make icarus` compiles the core's Icarus view into build/icarus, and `make sim` and `make test` run it first. `.ci/run` installs what the tests need and calls `make test`, which took 19.3 minutes (1158 s) on a clean clone with eight cores in the run that the results above come from. Of these, `signoff run signoff/sabinamp.toml` took 1106 s: 741 s for the rows, in which the chopped gain bench takes 5 to 6 minutes a corner, and 364 s for the planted faults.
+`make model-check`, which `make test` also runs, runs the model's gain, recovery and full bridge sweep testbenches in Icarus on the model's typical defaults. `make plots` draws the datasheet's typical curves, and `make records` runs the recorded cases outside normal operation (ADC reconnect, pd pulse, supply ramp, open iref) and the chopped channel at clk 0.8 MHz, both outside CI. `make pair-noise` repeats the one-device noise run of the input pair. `make crossings` runs the channel's ac, stability, startup and function benches, its headroom and cmrr benches over 30 samples, and the difference amplifier's loop bench at the crossings of the supply, temperature and passive corners, outside CI, and doc/crossings.rst gives their figures. `make logic` runs the kit's stock OpenROAD flow on the clock core (slow and fast Liberty) and writes its routed netlist into spice/sabinamp_chopcore.spice and spice/sabinamp_chopcore.v, outside CI. `make icarus` compiles the core's Icarus view into build/icarus, and `make sim` and `make test` run it first. `.ci/run` installs what the tests need and calls `make test`, which took 25.7 minutes (1541 s) on a clean clone with eight cores in the run that the results above come from. Of these, `signoff run signoff/sabinamp.toml` took 1442 s: 900 s for the rows, in which the chopped gain bench takes about 8 minutes a corner, and 542 s for the planted faults, and `signoff run signoff/sabinamp_crossing.toml` took 34 s.
