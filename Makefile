@@ -71,7 +71,7 @@ $(ICARUS_CORE): spice/sabinamp_chopcore_icarus.sv spice/sabinamp_chopcore.v \
 # missed row still prints its figures, and a run fails the target when any
 # of its rows has no value or signoff stops on an error.
 
-CROSSINGS      := fast_low_supply slow_fast_passives fast_slow_passives
+CROSSINGS      := fast_low_supply slow_fast_passives fast_slow_passives slow_hot typical_hot_high_supply
 CROSSING_RUNS  := crossings/sabinamp.toml:ac:0 crossings/sabinamp.toml:stability:0 \
                   crossings/sabinamp.toml:startup:0 crossings/sabinamp.toml:function:0 \
                   crossings/sabinamp.toml:headroom:30 crossings/sabinamp.toml:cmrr:30 \

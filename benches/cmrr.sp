@@ -17,6 +17,11 @@ xdut vdd 0 inp inn ref out iref pd clk chop sample sabinamp
 * 1 TOhm shunt on every node brings it back.
 .option pivrel=1e-2 rshunt=1e12
 
+* vcas has 1.3 MOhm of source resistance. Started from 0 V, one sample at
+* ss, 1.14 V and 27 C ran gmin and source stepping into NaN, and started
+* near the tap's level it converges.
+.nodeset v(xdut.vcas)=0.2
+
 .control
 op
 let bridge_mv = 1000*(v(inp)-v(inn))

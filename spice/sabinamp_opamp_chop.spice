@@ -15,11 +15,15 @@ XMload  out    ibias  vdd   vdd  sg13_lv_pmos w=16u  l=10u ng=8 ; 8 units, 1.34 
 
 * input chopper and pair
 xch1    inp    inn    gatep  gaten  ph phb vdd vss sabinamp_chopper w=0.15u l=0.13u
-XMinp   drainp gatep  tail   vdd    sg13_lv_pmos w=30u  l=3u  ng=4 ; area as in sabinamp_opamp, vsg 393 mV, vsd 160 mV
-XMinn   drainn gaten  tail   vdd    sg13_lv_pmos w=30u  l=3u  ng=4
+* The pair has the area of sabinamp_opamp's at W/L 4.4, not 10: the higher
+* vsg lifts tail by 26 mV at every corner, which the pair keeps as vsd
+* above the cascodes' sources. At W/L 10 it keeps only 5 UT of vsd at 85 C,
+* where its mismatch lets the common mode through.
+XMinp   drainp gatep  tail   vdd    sg13_lv_pmos w=20u  l=4.5u ng=4 ; 90 um2, vsg 419 mV, vsd 193 mV, gm/id 22.9, gm 11.5 uS
+XMinn   drainn gaten  tail   vdd    sg13_lv_pmos w=20u  l=4.5u ng=4
 
 * drain chopper and cascodes
-* CH2 is a PMOS chopper: the pair's drains sit at 0.65 to 0.75 V, which an
+* CH2 is a PMOS chopper: the pair's drains sit at 0.54 to 0.70 V, which an
 * NMOS switch gated from 1.14 V no longer passes at slow. The cascodes run in
 * weak inversion, where 4 UT of vsd saturates them. They are 2 um long: at
 * 1 um their mismatch let the output's common-mode swing reach the inputs
