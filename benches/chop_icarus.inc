@@ -37,8 +37,14 @@ xdut vdd 0 inp inn ref out iref pd clk chop sample sabinamp_icarus
 * The window's mean moves less than 2 uV of out (0.1 uV at the input) from
 * the 1e-4 of the [spice] options to 1e-3 here, and the step limit of
 * 200 ns holds at least eight points in each half period; the run costs a
-* third of the tighter setting's time.
-.option method=gear reltol=1e-3 klu
+* third of the tighter setting's time. The looser pivot threshold and the
+* 1 TOhm shunts of the other benches, and a start for vcas near the tap's
+* level, let gmin stepping find the operating point. Without them one
+* sample at fast fell back to ngspice's transient op, whose end left out
+* short of its settled value; with fewer of them one to three samples at
+* tt or fast did.
+.option method=gear reltol=1e-3 klu pivrel=1e-2 rshunt=1e12
+.nodeset v(xdut.vcas)=0.2
 
 .control
 set num_threads=1

@@ -27,8 +27,11 @@ xdut vdd 0 inp inn ref out iref pd clk chop_seq sample sabinamp_icarus
 * (whose node chop is left without a load)
 vchop_seq chop_seq 0 pwl(0 0 0.6u 0 0.61u {vdd} 60u {vdd} 60.01u 0 120u 0 120.01u {vdd})
 
-* As benches/chop_icarus.inc
-.option method=gear reltol=1e-3 klu
+* As benches/chop_icarus.inc. Without these settings the operating point
+* at fast fell back to ngspice's transient op, which left out 13 mV from its
+* settled value, and the drift back was read as settling after chop rose.
+.option method=gear reltol=1e-3 klu pivrel=1e-2 rshunt=1e12
+.nodeset v(xdut.vcas)=0.2
 
 .control
 set num_threads=1
