@@ -15,7 +15,10 @@ xdut vdd 0 inp inn ref out iref pd clk chop sample sabinamp
 
 * The core's flops in reset hold nodes that only leakage defines, and the
 * solver stalls on them as the core's supply rises at pd release. A 1 TOhm
-* shunt on every node and tight tolerances carry it through.
+* shunt on every node and tight tolerances carry it through. At tt, 1.26 V
+* and 85 C the default step limit of 20 us stopped each run at clk's second
+* edge (10.83 us) with "timestep too small", and a limit of 5 or 10 us ran
+* through.
 .option abstol=1e-13 vntol=1e-7 chgtol=1e-16 rshunt=1e12
 
 .control
@@ -33,7 +36,7 @@ alterparam clk_count = 12
 foreach temp_ntc 25 12.5 38.5
   alterparam tntc = $temp_ntc
   reset
-  tran 0.5u 1020u
+  tran 0.5u 1020u 0 5u
   * the clock logic's phase line, low in the continuous mode
   meas tran ph_max_v max v(xdut.ph)
   print ph_max_v
