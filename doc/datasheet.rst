@@ -112,8 +112,9 @@ samples with fixed seeds. The bench bridge is a quarter bridge of 100 kOhm
 arms with an NTC of B = 3450 K, excited with 0.1 V centred at 0.4 V, and out
 is loaded with 2 pF. The specification's ranges also let supply,
 temperature and the passive corners cross. CI holds the CMRR limit over 30
-samples at one crossing, ff at 1.14 V and 85 C with slow passives, and the
-other crossings are run outside CI and given in the sabinamp crossing runs.
+samples at two crossings (ff and ss, each at 1.14 V and 85 C with slow
+passives) and the buffers' saturation at the second; the other crossings
+are run outside CI and given in the sabinamp crossing runs.
 
 4. Electrical characteristics
 =============================
@@ -401,7 +402,7 @@ gain and power come from the full run with the clock core as the kit's
 standard-cell transistors, the offset, ripple, gain spread and settling
 from benches with the core's routed netlist in Icarus, and the noise from
 ``.noise`` in the continuous mode, as an estimate. Each figure names its
-run: "full run" is here the clean-clone CI run at 20d9fdf, and ``signoff
+run: "full run" is here the clean-clone CI run at 0d60974, and ``signoff
 sim`` is that command on the one bench at each corner without mismatch.
 clk is 1.2 MHz (fchop 300 kHz) unless stated.
 
@@ -415,23 +416,24 @@ clk is 1.2 MHz (fchop 300 kHz) unless stated.
      - Run
    * - Gain between the full-scale ends
      - 25.6 to 26.4 dB
-     - 25.947 to 25.989 dB
+     - 25.939 to 25.983 dB
      - full run, chop bench
    * - Gain between the ends at clk 0.8 MHz
      - none
-     - 25.982, 25.990, 25.951 dB at tt, slow, fast
-     - ``signoff sim records/sabinamp.toml chop_clk_low``
+     - 25.977, 25.985, 25.943 dB at tt, slow, fast
+     - ``signoff sim records/sabinamp.toml chop_clk_low`` on the cells of
+       0fdf91c
    * - Gain at 3 sigma, 30 samples, fast
      - 25.6 to 26.4 dB
-     - 25.838 to 26.074 dB
+     - 25.831 to 26.065 dB
      - full run, chop_spread bench
    * - Input offset sigma at the strobes, 30 samples, tt
      - at most 0.1 mV
-     - 0.0501 mV
+     - 0.0529 mV
      - full run, chop_offset bench
    * - Ripple at out, peak to peak, worst of 30 samples, tt
      - at most 8 mV
-     - 3.97 mV
+     - 3.53 mV
      - full run, chop_offset bench
    * - Power, tt
      - at most 11 uW
@@ -439,33 +441,33 @@ clk is 1.2 MHz (fchop 300 kHz) unless stated.
      - full run, chop bench
    * - Noise at 1 kHz, estimate from .noise, tt
      - at most 130 nV/rtHz
-     - 110.4 nV/rtHz
+     - 119.4 nV/rtHz
      - full run, noise bench
    * - Signed gain of each buffer path, ph held low and high
      - 19.06 to 20.89
-     - 19.873 at worst, fast
+     - 19.860 at worst, fast
      - full run, stability bench
    * - Phase margin of each buffer, ph held high
      - at least 55 deg
-     - 59.0 deg at worst, slow
+     - 60.9 deg at worst, slow
      - full run, stability bench
    * - Settling to 1 mV at the strobes after chop toggles, channel
        without mismatch
      - at most 500 us
      - 2.84 us at every corner
-     - ``signoff sim``, chop_settle bench
+     - full run, chop_settle bench
    * - Settling to 1 mV after a 10 us pd pulse, chopped
      - at most 500 us
-     - 41.3, 35.4, 47.9 us at tt, slow, fast
-     - ``signoff sim``, chop_settle bench
+     - 47.9, 40.4, 56.3 us at tt, slow, fast
+     - full run, chop_settle bench
    * - Current with pd high, clk running
      - at most 50 nA
-     - 31.8 nA at fast
+     - 31.4 nA at fast
      - full run, pd bench
 
 The offset is the mean of out - ref at two strobes of each phase, divided
 by 20, less the bridge voltage. The two phases' strobes differ by up to
-87 % of the ripple (3.04 mV at the largest ripple, 3.97 mV), since out
+86 % of the ripple (2.69 mV at the largest ripple, 3.53 mV), since out
 follows the ripple's triangle about 0.5 us late, so an ADC that converts
 one strobe alone sees half that split as offset (sabinamp design notes,
 section 19.7).
@@ -779,9 +781,10 @@ The following were not run, or not run in full.
 
 - A1, A2, the gain network and the bias tree are not drawn, so they are
   simulated as schematics with estimated wire loads.
-- The mismatch rows, the cmrr, offset, power and noise benches, the model
-  bench and the overdrive bench were not run at the crossing corners
-  (the sabinamp crossing runs list what was).
+- The offset, power and noise benches, the ac bench's mismatch rows, the
+  model bench and the overdrive bench were not run at the crossing
+  corners; the cmrr and headroom benches were, over 30 samples (the
+  sabinamp crossing runs list what was).
 - The recorded runs of section 6.2 and the typical curves of section 5 are
   outside CI and were run once each, before the iref monitor was added,
   except the open iref record.

@@ -78,9 +78,10 @@ run). The gain row read 25.89 dB at fast.
 
 The fifth attempt is the chopped buffer (sections 16 and 19). Its PMOS
 cascodes leave the first stage's output resistance to the NMOS composite
-alone, and A2 reads 73.6, 75.4 and 69.1 dB at tt, slow and fast (``signoff
+alone, and A2 read 73.6, 75.4 and 69.1 dB at tt, slow and fast (``signoff
 sim signoff/sabinamp.toml ac --samples 0`` at each corner), so the row is
-met.
+met. With the 20u/4.5u pairs of section 19.9 it reads 72.3, 74.0 and
+68.0 dB (clean-clone CI run at 0d60974).
 
 3. Second-stage current
 =======================
@@ -1053,7 +1054,8 @@ the pair and its cascodes on a vdd well the body effect lifts the pair's
 sources by 95 mV at fast (0.628 to 0.723 V), and the cascodes' vsg moves
 with the pair's, so a fixed vcas near 0.19 V serves every corner. The cost
 is the tail's headroom: at slow its vsd is 290 mV against a vdsat of
-141 mV with the inputs at 0.4 V.
+141 mV with the inputs at 0.4 V, and 267 mV with the 20u/4.5u pairs of
+section 19.9.
 
 The body effect also lifts the pair's drains to 0.68 V at slow, where an
 NMOS switch gated from 1.14 V barely conducts. The NMOS CH2 then closed the
@@ -1118,25 +1120,29 @@ copy of the tree with these sizes).
 vcas is referred to vss. The window in which every pair and cascode of
 both buffers keeps 20 mV over vdsat at balance and 0 mV at both full-scale
 ends is listed below for each corner and crossing. Each was read with an
-ideal source on vcas, stepped by 10 mV from 0.12 to 0.28 V, in ph low, with
-the sign-off header of the corner (``signoff sim`` of a scratch deck, not
-committed). The cascodes set the lower edge and the pairs the upper.
+ideal source on vcas, stepped by 10 mV from 0.12 to 0.28 V, in both static
+phases, with the sign-off header of the corner (``signoff sim`` of a
+scratch deck, not committed). The cascodes set the lower edge and the
+pairs the upper.
 
-====================  ===================  ====================
-Corner                Window               vcas from the tap
-====================  ===================  ====================
-tt                    0.12 V or less to    0.2057 V
-                      0.24 V
-slow                  0.12 V or less to    0.2052 V
-                      0.26 V
-fast                  0.17 to 0.22 V       0.2067 V
-fast_low_supply       0.19 to 0.22 V       0.2068 V
-slow_fast_passives    0.12 V or less to    0.2057 V
-                      0.26 V
-fast_slow_passives    0.17 to 0.22 V       0.2060 V
-====================  ===================  ====================
+=======================  ===================  ====================
+Corner                   Window               vcas from the tap
+=======================  ===================  ====================
+tt                       0.12 V or less to    0.2057 V
+                         0.26 V
+slow                     0.12 V or less to    0.2052 V
+                         0.28 V or more
+fast                     0.17 to 0.24 V       0.2067 V
+fast_low_supply          0.19 to 0.24 V       0.2068 V
+slow_fast_passives       0.12 V or less to    0.2057 V
+                         0.28 V or more
+fast_slow_passives       0.17 to 0.24 V       0.2060 V
+slow_hot                 0.16 to 0.24 V       0.2060 V
+typical_hot_high_supply  0.15 to 0.24 V       0.2062 V
+=======================  ===================  ====================
 
-Every window holds 0.19 to 0.22 V, and only the hot, fast ones are narrow.
+Every window holds 0.19 to 0.24 V, and the hot ones are the narrow ones.
+The windows were read with the 20u/4.5u input pairs of section 19.9.
 vcas is therefore a fixed fraction of ref: a string of 11 equal rhigh
 units (0.5u by 150u, about 480 kOhm each) from ref to vss, tapped after 6,
 gives 0.205 to 0.207 V at every corner and crossing (the right-hand
@@ -1152,22 +1158,23 @@ resistance is about 1.3 MOhm.
 
 The headroom bench reads the smallest margin of both buffers' pairs and
 cascodes in each static phase. The figures below are from the clean-clone
-CI run at 20d9fdf, with the 2 um cascodes of section 19.1. Over 30 samples
-at fast the smallest margin at the ends is 19.3 mV (sample 30).
+CI run at 0d60974, with the 2 um cascodes of section 19.1 and the 20u/4.5u
+pairs of section 19.9. Over 30 samples at fast the smallest margin at the
+ends is 32.1 mV (sample 16).
 
 =====================================  ==========  ==========  ==========
 Margin over vdsat                      tt          slow        fast
 =====================================  ==========  ==========  ==========
-At balance, both phases                51.8 mV     67.1 mV     31.7 mV
-At the full-scale ends, both phases    41.0 mV     56.4 mV     20.9 mV
+At balance, both phases                71.3 mV     83.5 mV     55.1 mV
+At the full-scale ends, both phases    60.5 mV     72.8 mV     36.1 mV
 =====================================  ==========  ==========  ==========
 
 At fast the first stage's NMOS top device XMoutt reads about 0 mV of margin
 at one full-scale end, as it did in the plain cell. It is not judged there,
 and its margin at balance (47.8 mV) is in the saturation row.
 
-The cascodes raise the buffers' loaded open-loop gain to 73.6, 75.4 and
-69.1 dB at tt, slow and fast (same CI run), so aol_buffer is met on the
+The cascodes raise the buffers' loaded open-loop gain to 72.3, 74.0 and
+68.0 dB at tt, slow and fast (same CI run), so aol_buffer is met on the
 fifth attempt (section 2).
 
 19.3 Static phases
@@ -1256,16 +1263,17 @@ listed below, where "tight" is gear with reltol 1e-4, abstol 1e-13, vntol
      - ran, the setting kept: 9 to 10 minutes a corner, and within
        0.00006 dB of the default solver
 
-The figures are listed below from the clean-clone CI run at 20d9fdf. With the 1 um cascodes
-and the window from 20.5 us, ``signoff sim`` had read 25.979, 25.988 and
-25.944 dB at tt, slow and fast.
+The figures are listed below from the clean-clone CI run at 0d60974, with
+the 20u/4.5u input pairs of section 19.9. With the 1 um cascodes and the
+window from 20.5 us, ``signoff sim`` had read 25.979, 25.988 and 25.944 dB
+at tt, slow and fast.
 
 =====================================  ==========  ==========  ==========
 Figure                                 tt          slow        fast
 =====================================  ==========  ==========  ==========
-Gain between the full-scale ends       25.981 dB   25.989 dB   25.947 dB
-Signed gain at 12.5 C                  19.870      19.891      19.739
-Signed gain at 38.5 C                  19.946      19.963      19.926
+Gain between the full-scale ends       25.975 dB   25.983 dB   25.939 dB
+Signed gain at 12.5 C                  19.857      19.879      19.720
+Signed gain at 38.5 C                  19.933      19.951      19.909
 Strobes averaged at each end           4           4           4
 Power, larger of the two ends          9.53 uW     8.74 uW     10.74 uW
 =====================================  ==========  ==========  ==========
@@ -1322,11 +1330,11 @@ With the current in its own bench, the startup bench releases pd at 20 us
 after 12 clk cycles and runs to 1020 us, 1000 us after the release as
 before. A ``signoff sim`` run of the pd bench took 60 s at fast.
 
-At fast the current is 31.8 nA against the 50 nA row and the aim of
+At fast the current is 31.4 nA against the 50 nA row and the aim of
 40 nA: 5.6 nA in the header (which feeds the clamp), 3.5 nA in the
-always-on stage's other devices on vdd, and 22.8 nA in the rest of the
+always-on stage's other devices on vdd, and 22.4 nA in the rest of the
 channel. At tt and slow it is 1.39 and 0.28 nA (clean-clone CI run at
-20d9fdf). Of the channel's share, the vcas tap's switch leaks about
+0d60974). Of the channel's share, the vcas tap's switch leaks about
 2.4 nA at fast (an operating point in a scratch deck).
 
 19.7 The core in Icarus in the channel
@@ -1361,15 +1369,15 @@ the step is common to both ends and drops out of the gain.
 =============================================  ===================  ===============
 Figure, core in Icarus                         Result               Limit
 =============================================  ===================  ===============
-Offset sigma at the strobes, 30 samples, tt    0.0501 mV            at most 0.1 mV
-Ripple at out, worst of 30 samples, tt         3.97 mV              at most 8 mV
-Gain at 3 sigma, 30 samples, fast              25.838 to 26.074 dB  25.6 to 26.4 dB
+Offset sigma at the strobes, 30 samples, tt    0.0529 mV            at most 0.1 mV
+Ripple at out, worst of 30 samples, tt         3.53 mV              at most 8 mV
+Gain at 3 sigma, 30 samples, fast              25.831 to 26.065 dB  25.6 to 26.4 dB
 =============================================  ===================  ===============
 
-The figures are from the clean-clone CI run at 20d9fdf. The continuous
-offset's sigma is 0.47 mV (offset row, same run), so chopping takes it
-down about 9 times. The offset bench's drift_uv read 23 uV of out at
-most (1.2 uV at the input).
+The figures are from the clean-clone CI run at 0d60974. The continuous
+offset's sigma is 0.50 mV (offset row, same run), so chopping takes it
+down about 9 times. The chop_offset bench's drift_uv read 50.6 uV of out
+at most (2.5 uV at the input).
 
 The settling bench (``benches/chop_settle.sp``) runs the low full-scale
 end with clk at 1.2 MHz throughout: chop rises at 0.6 us, falls at 60 us
@@ -1378,7 +1386,7 @@ high. ``benches/chop_settle.py`` reads the written waveforms and takes,
 for each change, the time until out stays within 1 mV of its final value,
 at the strobes in the chopped mode (each phase against its own final
 value) and everywhere in the continuous mode. The figures below come from
-the clean-clone CI run at 20d9fdf. The first version ran to 430 us and
+the clean-clone CI run at 0d60974. The first version ran to 430 us and
 took 150 s at tt, and the run now ends at 290 us, 100 us after the pulse,
 in 55 s.
 
@@ -1388,7 +1396,7 @@ Settling to 1 mV at the strobes        tt          slow        fast
 chop rising, first time                2.84 us     2.84 us     2.84 us
 chop falling (continuous)              0 us        0 us        0 us
 chop rising again, clk running         2.61 us     2.61 us     2.61 us
-After a 10 us pd pulse, chopped        41.3 us     35.4 us     47.9 us
+After a 10 us pd pulse, chopped        47.9 us     40.4 us     56.3 us
 =====================================  ==========  ==========  ==========
 
 Without mismatch the offset's step is small, so each change of mode is
@@ -1400,21 +1408,21 @@ settles with the channel's bandwidth. That settling was not measured over
 mismatch.
 
 The 0.8 MHz record (``make records``, bench chop_clk_low, the gain bench
-with a clk period of 1.25 us) read 25.982, 25.990 and 25.951 dB between
-the full-scale ends at tt, slow and fast, against 25.981, 25.989 and
-25.947 dB at 1.2 MHz with the core as transistors (chop bench, clean-clone
-CI run at 20d9fdf). The record was run again on 20d9fdf's cells with
-``signoff sim records/sabinamp.toml chop_clk_low`` and read the same.
+with a clk period of 1.25 us) read 25.977, 25.985 and 25.943 dB between
+the full-scale ends at tt, slow and fast (``signoff sim
+records/sabinamp.toml chop_clk_low`` on the cells of 0fdf91c), against
+25.975, 25.983 and 25.939 dB at 1.2 MHz with the core as transistors
+(chop bench, clean-clone CI run at 0d60974).
 
 The strobes do not fall where the ripple crosses its mean. The ripple is
 the triangle of the buffers' offset integrated on their compensation
 capacitors, but A3 and the output follow it about 0.5 us late, about 54
 degrees at fchop of 300 kHz, so the two phases' strobes read different
 values: over the 30 samples of the offset row the split between them is
-up to 87 % of the ripple, 3.04 mV in the sample of the largest ripple
-(3.97 mV). The mean of both phases cancels it, as the offset
-row reads; an ADC that converts one strobe alone sees half the split as
-an extra offset. Moving the strobe is a change of the clock logic (section
+up to 86 % of the ripple, 2.69 mV in the sample of the largest ripple
+(3.53 mV, clean-clone CI run at 0d60974). The mean of both phases cancels
+it, as the offset row reads; an ADC that converts one strobe alone sees
+half the split as an extra offset. Moving the strobe is a change of the clock logic (section
 19.10).
 
 19.8 Noise in the chopped mode, an estimate
@@ -1430,11 +1438,11 @@ the chopped devices' flicker (each device's flicker vector) out of the
 input-referred density at 1 kHz, runs a second .noise at 100 Hz for the
 flicker's slope, and adds the folded flicker summed to the 49th harmonic,
 with fchop at its lowest, 200 kHz. At tt the chopped devices' flicker is
-160.0 nV/rtHz at 1 kHz of the 194.1 nV/rtHz in all, the folded flicker
-10.4 nV/rtHz, and the estimate 110.4 nV/rtHz against the 130 nV/rtHz
-row (clean-clone CI run at 3a44233). It leaves out the switches' own
-noise and the noise that sampling at the strobes folds, and no transient
-noise run checks it.
+163.5 nV/rtHz at 1 kHz of the 202.2 nV/rtHz in all, the folded flicker
+10.7 nV/rtHz, and the estimate 119.4 nV/rtHz against the 130 nV/rtHz
+row (clean-clone CI run at 0d60974, with the 20u/4.5u pairs of section
+19.9). It leaves out the switches' own noise and the noise that sampling
+at the strobes folds, and no transient noise run checks it.
 
 19.9 Failures met on the way
 ----------------------------
@@ -1500,14 +1508,64 @@ noise run checks it.
        none in the ac, cmrr and offset benches, because dynamic gmin
        stepping pulled down enable, which the 0.15u/10u inverter drove,
        and opened the switch. The inverter's PMOS is now 2u/0.5u, and
-       every sample converges. The row reads 67.58 dB at worst (sample
-       10) in the clean-clone CI run at 20d9fdf.
+       every sample converges. The row read 67.58 dB at worst (sample
+       10) in the clean-clone CI run at 20d9fdf, and with the 20u/4.5u
+       pairs of the next entry 72.61 dB (sample 24) in the one at
+       0d60974.
+   * - The binding CMRR limit over 30 samples read 62.87 dB (sample 12,
+       1 of 30 below 65 dB) at the crossing slow_hot (ss, 1.14 V, 85 C,
+       slow passives), in the row cmrr_slow_hot of
+       signoff/sabinamp_crossing.toml. Over a scratch grid of ss, tt and
+       ff at both supply ends and -20, 27 and 85 C, ss at 85 C missed at
+       every supply and passive corner (62.55 to 63.44 dB), and tt at
+       85 C read 65.6 to 66.4 dB. No project run had put slow transistors
+       at 85 C.
+     - With vcas fixed at 0.206 V the 30u/3u pairs (W/L 10) kept about
+       165 mV of vsd at every corner (operating points of a scratch
+       deck), 27.7 mV over vdsat and about 5 UT at 85 C, and their
+       mismatch let the common mode through.
+     - The pairs run at a lower W/L, which raises their vsg and so tail
+       and their vsd at every corner, with vcas unchanged.
+       Attempt 1, 30u/6u (W/L 5, twice the area): 70.2 dB at slow_hot,
+       but the buffers' phase margins fell to 52.2 to 54.4 degrees at tt,
+       slow and fast, against 55. Attempt 2, kept: 20u/4.5u (90 um2,
+       W/L 4.4), 26 mV more vsd and 51.4 mV over vdsat at slow_hot.
+       Over the scratch grid the worst sample reads 70.35 dB (ss, 1.14 V,
+       85 C, fast passives). gm/id falls from 26.8 to 22.9, so the noise
+       at tt reads 202.2 nV/rtHz against 194.2 (``signoff sim`` at tt).
+       The grid's runs also found one sample at ss, 1.14 V, 27 C without
+       an operating point in the cmrr bench; a nodeset of 0.2 V on vcas
+       brings it back, and the slow corner's figures do not move. In the
+       clean-clone CI run at 0d60974 cmrr_slow_hot reads 70.81 dB (sample
+       12) and the locked CMRR row 72.80 dB (fast, sample 24).
+   * - In the clean-clone CI run at 8425e74 the chop_settle bench read
+       26.17 us after chop rose at fast, against 2.84 us at tt and slow.
+     - The operating point failed gmin and source stepping and fell back
+       to ngspice's transient op, whose end left out at 0.2186 V against
+       the settled 0.2051 V at the low full-scale end; the channel's drift
+       back with its own bandwidth was read as settling. chop_spread's
+       sample 11 at fast fell back the same way.
+     - chop_settle.sp and chop_icarus.inc take the pivot threshold and the
+       1 TOhm shunts of the other benches and a start of 0.2 V for vcas.
+       With fewer of the three, one to three samples of chop_spread at tt
+       or fast still fell back. With all three no run of chop_settle,
+       chop_spread or chop_offset at tt, slow or fast did (``signoff sim``
+       of each, 30 samples where the bench draws them).
+   * - ``make crossings`` at 8425e74 gave no startup figures at
+       typical_hot_high_supply (tt, 1.26 V, 85 C).
+     - Each run stopped at 10.83 us, clk's second edge before the
+       release, with "timestep too small". The 30u/3u pairs stopped there
+       the same way. A copy that ran to 40 us went through, and so did the
+       full run with a step limit of 5 or 10 us; pivrel=1e-2 did not help.
+     - startup.sp limits the step to 5 us. The bench reads 49.35, 47.80 and
+       54.14 us at tt, slow and fast with it (``signoff sim``), against
+       53.57, 52.22 and 58.05 us in the CI run at 8425e74 without it.
 
 19.10 Open points
 -----------------
 
 - In the continuous mode vddl stays on and the core leaks in reset, 7.5 nA
-  at tt and 163 nA at fast. The power row counts it (9.03 uW at tt against
+  at tt and 163 nA at fast. The power row counts it (9.02 uW at tt against
   8.12 uW before the chopped buffers, whose tail carries half again the
   plain cell's current).
 - The strobes sit about 54 degrees away from the ripple's crossings of

@@ -10,7 +10,7 @@ through it at the worst corner. The findings, their fixes and the run that
 covers each are given in the following table. "Full run" means
 ``signoff run signoff/sabinamp.toml`` with the difference amplifier
 extracted, and the figures quoted are its worst corner in the clean-clone
-CI run at 20d9fdf.
+CI run at 0d60974.
 
 .. list-table::
    :header-rows: 1
@@ -46,9 +46,9 @@ CI run at 20d9fdf.
      - high
      - Self-cascoded (composite) mirror and a second stage whose vgs holds the
        first-stage output at 0.34 V or more.
-     - Own rows first_stage (0.344 V at fast) and saturation (31.7 mV at
+     - Own rows first_stage (0.344 V at fast) and saturation (32.6 mV at
        fast since section 3's case C1), and the loaded open-loop gain rows,
-       69.1 dB at fast for the buffers since their cascodes (section 4,
+       68.0 dB at fast for the buffers since their cascodes (section 4,
        Repair 3).
    * - R4
      - Breaking one buffer hides the common-mode loop, where both buffers are
@@ -57,7 +57,7 @@ CI run at 20d9fdf.
      - Both buffers are also broken together with one in-phase test source,
        and each buffer's figure is the worst of its breaks. No MIM across R2
        was needed.
-     - Stability bench, pm_buffer_p 69.1 degrees at fast.
+     - Stability bench, pm_buffer_p 66.2 degrees at fast.
    * - R5
      - At full scale the class-A buffers run short of current and the
        compensation zero moves into the right half-plane.
@@ -187,7 +187,7 @@ crossing runs. The design notes give the attempts behind each.
        6.3 mV, so some parts left saturation.
      - The triode stack under the mirror's top devices widened from 4.5 um
        to 6 um, so it drops less (design notes, section 7).
-     - Own row saturation at 20 mV or more at every corner (31.7 mV at
+     - Own row saturation at 20 mV or more at every corner (32.6 mV at
        fast), and own row saturation_mismatch over 30 samples at fast
        (26.5 mV at worst).
    * - C2
@@ -223,7 +223,7 @@ design notes, section 19), and the column on coverage gives the rows that
 now run. "Scratch run" means a run made during design and not part of the
 sign-off, figures marked ``signoff sim`` come from that command on one
 bench at the corners named, and "CI run" is the clean-clone run of the
-test command at 20d9fdf.
+test command at 0d60974.
 
 .. list-table::
    :header-rows: 1
@@ -240,7 +240,7 @@ test command at 20d9fdf.
      - Own rows chop_gain_inp_ph_low, chop_gain_inn_ph_low,
        chop_gain_inp_ph_high, chop_gain_inn_ph_high (19.873 at worst,
        fast) and chop_pm_buffer_p_ph_high, chop_pm_buffer_n_ph_high
-       (59.0 degrees at worst, slow) on the stability bench, every
+       (60.9 degrees at worst, slow) on the stability bench, every
        corner (CI run). The planted fault ch2_swap_crossed (CH2's swap
        switches wired as its pass switches) is caught by
        chop_gain_inp_ph_high. The ph-high phase of the stability bench held
@@ -251,22 +251,22 @@ test command at 20d9fdf.
      - No switch on the first-stage output or the mirror's gate, and PMOS
        cascodes with CH2 at their sources.
      - function_chop at every corner with the core as transistors
-       (25.947 to 25.989 dB, CI run), and own row chop_gain_spread, 3
-       sigma over 30 samples at fast with the core in Icarus (25.838 to
-       26.074 dB, CI run).
+       (25.939 to 25.983 dB, CI run), and own row chop_gain_spread, 3
+       sigma over 30 samples at fast with the core in Icarus (25.831 to
+       26.065 dB, CI run).
    * - R15
      - The charge-injection residual was understated 18 times.
      - Equal minimum-size NMOS switches in CH1, a 0.1 fC budget.
      - Own row chop_offset, sigma over 30 samples at tt with the core in
-       Icarus (0.0501 mV against 0.1 mV, CI run).
+       Icarus (0.0529 mV against 0.1 mV, CI run).
    * - R16
      - No fixed divider held the chopping window over a 4:1 clock range.
      - clk held to 0.8 to 1.2 MHz and divided by 4, with a sample strobe
        in the middle of each half period.
      - Own row chopclk_checks at every corner (fchop 300 kHz and 50.01 %
        duty at clk 1.2 MHz), own rows chop_offset and chop_ripple at clk
-       1.2 MHz (3.97 mV of ripple at worst, CI run), and the 0.8 MHz
-       record of the chopped gain (25.951 dB at fast from ``signoff sim``).
+       1.2 MHz (3.53 mV of ripple at worst, CI run), and the 0.8 MHz
+       record of the chopped gain (25.943 dB at fast from ``signoff sim``).
        The logic bench is not built (pending).
    * - R17
      - The clock logic kept running in power-down.
@@ -274,16 +274,16 @@ test command at 20d9fdf.
        supply cut while pd is high (R21, R22).
      - Own row chopclk_pd_current with clk running (9.42 nA at fast from
        ``signoff sim``), and pd_current in the channel from the pd bench
-       with clk running (31.8 nA at fast, CI run).
+       with clk running (31.4 nA at fast, CI run).
    * - R18
      - The logic's state at a DC operating point was undefined.
      - pd high or chop low holds every flop in asynchronous reset.
      - Rest states of own row chopclk_checks with pd high and with chop
        low, clk running and stopped. Every continuous bench of the channel
-       prints ph, which reads at most 22 uV in the CI run, and own rows
+       prints ph, which reads at most 23 uV in the CI run, and own rows
        chop_settle_toggle and chop_settle_pd read the channel back within
        1 mV after chop toggles (2.84 us, on the channel without mismatch)
-       and after a pd pulse (47.9 us at worst, fast) in the CI run.
+       and after a pd pulse (56.3 us at worst, fast) in the CI run.
    * - Repair 1
      - An open iref read as a balanced bridge (out near 0.42 to 0.46 V).
      - ``sabinamp_irefmonitor`` pulls out to vss when the iref pin falls
@@ -303,7 +303,7 @@ test command at 20d9fdf.
    * - Repair 3
      - aol_buffer missed at fast (60.9 dB against 66).
      - The chopped buffers' cascodes.
-     - Own row aol_buffer, met at every corner (69.1 dB at fast, CI run).
+     - Own row aol_buffer, met at every corner (68.0 dB at fast, CI run).
 
 5. Cases from the review of the split clock logic
 =================================================
@@ -337,7 +337,7 @@ with the channel's Icarus view (section 19.7 of the design notes).
        at fast, and a leg that holds the window left.
      - The pair and cascodes on a vdd well and CH2 as PMOS switches, and
        vcas a tap of ref (0.205 to 0.207 V, R32). Own rows
-       chop_sat_balance (31.7 mV at worst, fast), chop_sat_end (20.9 mV,
+       chop_sat_balance (55.1 mV at worst, fast), chop_sat_end (36.1 mV,
        fast) and chop_sat_end_mismatch over 30 samples at fast, on the
        headroom bench in both phases.
    * - R20
@@ -359,7 +359,7 @@ with the channel's Icarus view (section 19.7 of the design notes).
        sensor is enabled by run.
      - chopclk_checks holds vddl below 50 mV with pd high (0.17 to
        0.21 mV), and pd_current in the channel with the core behind its
-       clamped supply and clk running (31.8 nA at fast, CI run).
+       clamped supply and clk running (31.4 nA at fast, CI run).
    * - R22
      - The power-down budget left about 5 nA for the always-on stage.
      - medium
@@ -367,8 +367,8 @@ with the channel's Icarus view (section 19.7 of the design notes).
        long PMOS wherever a device is off in power-down.
      - pd_current at every corner from the pd bench with clk running,
        which prints the shares at fast: 5.6 nA in the header and clamp,
-       3.5 nA in the rest of the always-on stage and 22.8 nA in the
-       channel, 31.8 nA in all against the aim of 40 nA (CI run). Own row
+       3.5 nA in the rest of the always-on stage and 22.4 nA in the
+       channel, 31.4 nA in all against the aim of 40 nA (CI run). Own row
        chopclk_pd_current, 25 nA (9.42 nA at fast).
    * - R23
      - An RTL divider that never leaves the unknown state passes a
@@ -395,8 +395,8 @@ with the channel's Icarus view (section 19.7 of the design notes).
 6. Cases from the review of the chopped channel
 ===============================================
 
-The chopped channel was reviewed again once it had landed. The case below
-was found by a run at a crossing of the specification's ranges.
+The chopped channel was reviewed again once it had landed. The cases below
+were found by runs at crossings of the specification's ranges.
 
 .. list-table::
    :header-rows: 1
@@ -412,5 +412,11 @@ was found by a run at a crossing of the specification's ranges.
        left saturation and CMRR fell to 53.7 dB.
      - high
      - vcas a tap of ref.
-     - cmrr_fast_slow_passives over 30 samples, 67.6 dB at worst (CI
+     - cmrr_fast_slow_passives over 30 samples, 72.6 dB at worst (CI
        run).
+   * - R33
+     - At ss, 1.14 V, 85 C CMRR fell to 62.9 dB: the pairs kept 5 UT of
+       vsd.
+     - high
+     - Pairs 20u/4.5u, same area, 26 mV more vsd.
+     - cmrr_slow_hot over 30 samples, 70.8 dB at worst (CI run).

@@ -38,7 +38,7 @@ XMa3_3    a3_s2 mirror_gate vss   vss sg13_lv_nmos w=1.7u l=10u
 * cascode gate line
 * vcas is a tap of ref, 5 of 11 equal rhigh units, 0.205 to 0.207 V. At ff
 * and 85 C the buffers keep their pairs and cascodes saturated only for vcas
-* from about 0.19 to 0.22 V, whatever the passives do, and a ratio of like
+* from about 0.19 to 0.24 V, whatever the passives do, and a ratio of like
 * resistors holds it there at every corner. The switch sits at the foot,
 * since a switch at ref left the solver no operating point at slow with ph
 * high. In power-down it opens, and vcas rests at ref with no current.

@@ -1,6 +1,6 @@
 # sabinamp
 
-sabinamp is a microwatt three-op-amp instrumentation amplifier IP for IHP SG13G2. It reads an NTC thermistor bridge into a slow ADC with a differential gain of 20 (26 dB) and draws 9.03 uW from 1.2 V. The output is ref + 20 (inp - inn), so a ±12 mV bridge around a 0.45 V reference spans 0.21 to 0.69 V into the ADC's 2 pF sampling capacitor. With chop high the input buffers chop at clk / 4, and sample strobes the ADC in the middle of each half period. With chop low the channel is continuous.
+sabinamp is a microwatt three-op-amp instrumentation amplifier IP for IHP SG13G2. It reads an NTC thermistor bridge into a slow ADC with a differential gain of 20 (26 dB) and draws 9.02 uW from 1.2 V. The output is ref + 20 (inp - inn), so a ±12 mV bridge around a 0.45 V reference spans 0.21 to 0.69 V into the ADC's 2 pF sampling capacitor. With chop high the input buffers chop at clk / 4, and sample strobes the ADC in the middle of each half period. With chop low the channel is continuous.
 
 ## 1 Block diagram
 
@@ -31,7 +31,7 @@ Two non-inverting buffers (A1, A2) share an R2-R1-R2 network of 19 + 2 + 19 rhig
  pd, chop ----------------------------------------^
 ```
 
-A3 is a two-stage Miller cell: a PMOS input pair on an NMOS self-cascoded mirror, an NMOS common-source second stage with a PMOS current-source load, and an rppd nulling resistor of 187 kOhm in series with a 4 pF cap_cmim. A1 and A2 are the same cell with a PMOS cascode pair and three choppers: CH1 on the pair's gates, CH2 between the pair's drains and the cascodes, and CH3 on the mirror's triode stacks. The pair, its cascodes and CH2 sit on a vdd well for headroom. The difference amplifier (A3 with its quad) is drawn and extracted, and the other blocks are simulated from their schematics, the clock core as the kit's standard-cell transistors. The cells are listed below.
+A3 is a two-stage Miller cell: a PMOS input pair on an NMOS self-cascoded mirror, an NMOS common-source second stage with a PMOS current-source load, and an rppd nulling resistor of 187 kOhm in series with a 4 pF cap_cmim. A1 and A2 are the same cell with a PMOS cascode pair, an input pair of the same area at a lower W/L (20u/4.5u against 30u/3u, for headroom at 85 C), half again the tail current and three choppers: CH1 on the pair's gates, CH2 between the pair's drains and the cascodes, and CH3 on the mirror's triode stacks. The pair, its cascodes and CH2 sit on a vdd well for headroom. The difference amplifier (A3 with its quad) is drawn and extracted, and the other blocks are simulated from their schematics, the clock core as the kit's standard-cell transistors. The cells are listed below.
 
 | Cell | Files | Contents |
 |---|---|---|
@@ -60,69 +60,71 @@ The drawn difference amplifier is 157.5 um by 122.3 um (19269 um2). Its quad sta
 
 ## 2 Results
 
-The table below gives every row of the specification and the project's own rows from one `signoff run` of each configuration on a clean clone (CI run 2026-12-26 at 20d9fdf). The channel rows come from `signoff run signoff/sabinamp.toml`, in which the difference amplifier is its extracted layout (capacitance only) and A1, A2, the bias tree, the gain network and the clock logic are schematics with estimated wire loads, the clock core as the kit's standard-cell transistors. This view is called "A3 extracted" below, and "A3 extracted, core in Icarus" where the core is its routed netlist in Icarus. Every continuous row is read with chop low. The block row comes from `signoff run signoff/sabinamp_diffamp.toml` on the extracted cell alone, which also passes DRC on the kit's deck and LVS. The CMRR row at fast transistors with slow passives (ff, 1.14 V, 85 C, resistors and capacitors wcs), a crossing of the specification's ranges, comes from `signoff run signoff/sabinamp_crossing.toml` in the same view as the channel rows. Each figure is the worst of the typical, slow and fast corners unless a corner is named. The model rows compare the real-number model (model/sabinamp.sv), whose parameters the model bench takes from block runs at each corner, with the channel in the same run. The datasheet, doc/datasheet.rst, gives the new pins and the chopped figures measured so far, and otherwise still the figures of the channel before the chopped buffers entered it.
+The table below gives every row of the specification and the project's own rows from one `signoff run` of each configuration on a clean clone (CI run 2026-12-27 at 0d60974). The channel rows come from `signoff run signoff/sabinamp.toml`, in which the difference amplifier is its extracted layout (capacitance only) and A1, A2, the bias tree, the gain network and the clock logic are schematics with estimated wire loads, the clock core as the kit's standard-cell transistors. This view is called "A3 extracted" below, and "A3 extracted, core in Icarus" where the core is its routed netlist in Icarus. Every continuous row is read with chop low. The block row comes from `signoff run signoff/sabinamp_diffamp.toml` on the extracted cell alone, which also passes DRC on the kit's deck and LVS. The CMRR rows at fast transistors with slow passives (ff, 1.14 V, 85 C, resistors and capacitors wcs) and at slow transistors hot (ss, 1.14 V, 85 C, wcs), crossings of the specification's ranges, and the buffers' saturation at the ends at the second of them come from `signoff run signoff/sabinamp_crossing.toml` in the same view as the channel rows. Each figure is the worst of the typical, slow and fast corners unless a corner is named. The model rows compare the real-number model (model/sabinamp.sv), whose parameters the model bench takes from block runs at each corner, with the channel in the same run. The datasheet, doc/datasheet.rst, gives the new pins and the chopped figures measured so far, and otherwise still the figures of the channel before the chopped buffers entered it.
 
 | Row | Limit | Result | Worst at | Bench | View |
 |---|---|---|---|---|---|
-| Gain at 10 Hz | 25.6 to 26.4 dB | 25.97 dB (25.97 to 25.99) | fast | ac | A3 extracted |
-| Bandwidth into 2 pF | at least 5 kHz | 19.1 kHz | fast | ac | A3 extracted |
-| Phase margin, inp buffer | at least 55 deg | 59.0 deg | slow | stability | A3 extracted |
-| Phase margin, inn buffer | at least 55 deg | 59.5 deg | slow | stability | A3 extracted |
+| Gain at 10 Hz | 25.6 to 26.4 dB | 25.96 dB (25.96 to 25.99) | fast | ac | A3 extracted |
+| Bandwidth into 2 pF | at least 5 kHz | 16.6 kHz | fast | ac | A3 extracted |
+| Phase margin, inp buffer | at least 55 deg | 60.9 deg | slow | stability | A3 extracted |
+| Phase margin, inn buffer | at least 55 deg | 61.3 deg | slow | stability | A3 extracted |
 | Phase margin, difference amplifier | at least 55 deg | 64.2 deg | fast | stability | A3 extracted |
 | Phase margin, difference amplifier alone | at least 55 deg | 65.3 deg | fast | diffamp_loop | extracted |
-| CMRR at 100 Hz, 30 samples a corner | at least 65 dB | 67.7 dB | fast, sample 10 | cmrr | A3 extracted |
-| CMRR at 100 Hz, 30 samples, fast transistors with slow passives | at least 65 dB | 67.6 dB | fast_slow_passives, sample 10 | cmrr | A3 extracted |
-| Offset sigma, 30 samples | at most 1.5 mV | 0.47 mV | tt | offset | A3 extracted |
-| Power | at most 12 uW | 9.03 uW | tt | power | A3 extracted |
-| Noise at 1 kHz | at most 300 nV/rtHz | 194 nV/rtHz | tt | noise | A3 extracted |
-| Full-scale sweep gain, typical | 25.6 to 26.4 dB | 25.99 dB | tt | function | A3 extracted |
+| CMRR at 100 Hz, 30 samples a corner | at least 65 dB | 72.8 dB | fast, sample 24 | cmrr | A3 extracted |
+| CMRR at 100 Hz, 30 samples, fast transistors with slow passives | at least 65 dB | 72.6 dB | fast_slow_passives, sample 24 | cmrr | A3 extracted |
+| CMRR at 100 Hz, 30 samples, slow transistors at 85 C | at least 65 dB | 70.8 dB | slow_hot, sample 12 | cmrr | A3 extracted |
+| Offset sigma, 30 samples | at most 1.5 mV | 0.50 mV | tt | offset | A3 extracted |
+| Power | at most 12 uW | 9.02 uW | tt | power | A3 extracted |
+| Noise at 1 kHz | at most 300 nV/rtHz | 202 nV/rtHz | tt | noise | A3 extracted |
+| Full-scale sweep gain, typical | 25.6 to 26.4 dB | 25.98 dB | tt | function | A3 extracted |
 | Full-scale sweep gain | 25.6 to 26.4 dB | 25.96 dB | fast | function | A3 extracted |
-| Start-up after pd release | at most 500 us | 51.1 us | fast | startup | A3 extracted |
+| Start-up after pd release | at most 500 us | 54.1 us | fast | startup | A3 extracted |
 | Model gain against transistors | at most 0.2 dB | 0.0003 dB | fast | model | model and A3 extracted |
-| Chopped full-scale gain, clk 1.2 MHz | 25.6 to 26.4 dB | 25.95 dB (25.95 to 25.99) | fast | chop | A3 extracted |
-| Noise, stretch | at most 150 nV/rtHz | 194 nV/rtHz, missed | tt | noise | A3 extracted |
-| CMRR, stretch | at least 80 dB | 67.7 dB, missed | fast, sample 10 | cmrr | A3 extracted |
+| Chopped full-scale gain, clk 1.2 MHz | 25.6 to 26.4 dB | 25.94 dB (25.94 to 25.98) | fast | chop | A3 extracted |
+| Noise, stretch | at most 150 nV/rtHz | 202 nV/rtHz, missed | tt | noise | A3 extracted |
+| CMRR, stretch | at least 80 dB | 72.8 dB, missed | fast, sample 24 | cmrr | A3 extracted |
 
 The own rows guard the design aims and the cases in which a broken channel would meet the rows above. They come from the same run of the channel. The model's rows judge the real-number model, whose parameters come from block decks with A3 extracted.
 
 | Own row | Limit | Result | Worst at | Bench | View |
 |---|---|---|---|---|---|
-| Signed gain at each full-scale end | 19.06 to 20.89 | 19.77 and 19.96 | fast | function | A3 extracted |
-| Settled output at each end after release | 19.06 to 20.89 | 19.77 and 19.96 | fast | startup | A3 extracted |
-| Current with pd high, clk running | at most 50 nA | 31.8 nA | fast | pd | A3 extracted |
-| Saturation margin | at least 20 mV | 31.7 mV | fast | ac | A3 extracted |
+| Signed gain at each full-scale end | 19.06 to 20.89 | 19.76 and 19.94 | fast | function | A3 extracted |
+| Settled output at each end after release | 19.06 to 20.89 | 19.76 and 19.94 | fast | startup | A3 extracted |
+| Current with pd high, clk running | at most 50 nA | 31.4 nA | fast | pd | A3 extracted |
+| Saturation margin | at least 20 mV | 32.6 mV | fast | ac | A3 extracted |
 | Saturation margin, 30 samples | at least 0 mV | 26.5 mV | fast, sample 24 | ac | A3 extracted |
-| Gain at 3 sigma, 30 samples a corner | 25.6 to 26.4 dB | 25.850 to 26.092 dB | fast | ac | A3 extracted |
+| Gain at 3 sigma, 30 samples a corner | 25.6 to 26.4 dB | 25.844 to 26.116 dB | fast | ac | A3 extracted |
 | First-stage output | at least 0.2 V | 0.344 V | fast | ac | A3 extracted |
-| Loaded open-loop gain, buffers | at least 66 dB | 69.1 dB | fast | ac | A3 extracted |
+| Loaded open-loop gain, buffers | at least 66 dB | 68.0 dB | fast | ac | A3 extracted |
 | Loaded open-loop gain, difference amplifier | at least 66 dB | 68.1 dB | fast | ac | A3 extracted |
 | Lowest unity-gain frequency | at least 200 kHz | 262 kHz | fast | ac | A3 extracted |
 | Thermal noise of R1, input-referred | at least 20 nV/rtHz | 38.1 nV/rtHz | tt | noise | A3 extracted |
-| Noise of A1's Rz, input-referred | above 0.001 nV/rtHz | 0.12 nV/rtHz | tt | noise | A3 extracted |
-| Model's own gain at 10 Hz | 25.6 to 26.4 dB | 25.97 dB (25.97 to 25.99) | fast | model | model |
+| Noise of A1's Rz, input-referred | above 0.001 nV/rtHz | 0.14 nV/rtHz | tt | noise | A3 extracted |
+| Model's own gain at 10 Hz | 25.6 to 26.4 dB | 25.96 dB (25.96 to 25.99) | fast | model | model |
 | Failed checks of the model's full bridge sweep | 0 | 0 | every corner | model | model |
 | Lowest output over the bridge sweep, -20 to 85 C | at most 0.21 V | 0.073 V | fast | overdrive | A3 extracted |
-| Highest output over the bridge sweep | at least 0.69 V | 1.102 V | fast | overdrive | A3 extracted |
+| Highest output over the bridge sweep | at least 0.69 V | 1.109 V | fast | overdrive | A3 extracted |
 | Largest fall of out between 0.5 C points | at most 1 mV | 0.034 mV | slow | overdrive | A3 extracted |
-| Recovery from overdrive to 1 mV | at most 200 us | 57.6 us | fast | overdrive | A3 extracted |
+| Recovery from overdrive to 1 mV | at most 200 us | 66.3 us | fast | overdrive | A3 extracted |
 | Highest out from 500 us after release, iref removed | at most 0.21 V | 0.53 mV | fast | iref_open | A3 extracted |
 | Failed checks of the clock logic | 0 | 0 | every corner | chopclk | schematic, core as kit cells |
 | Clock logic's current with pd high, clk running | at most 25 nA | 9.42 nA | fast | chopclk | schematic, core as kit cells |
 | Failed checks of the clock logic, core in Icarus | 0 | 0 | tt | chopclk_icarus | schematic, core in Icarus |
-| Signed gain from inp and from inn, ph low and ph high | 19.06 to 20.89 | 19.87 | fast | stability | A3 extracted |
-| Phase margin of each buffer, ph high | at least 55 deg | 59.0 deg | slow | stability | A3 extracted |
-| Pairs' and cascodes' margin at balance, both phases | at least 20 mV | 31.7 mV | fast | headroom | A3 extracted |
-| The same at both full-scale ends | at least 0 mV | 20.9 mV | fast | headroom | A3 extracted |
-| The same at the ends, 30 samples | at least 0 mV | 19.3 mV | fast, sample 30 | headroom | A3 extracted |
+| Signed gain from inp and from inn, ph low and ph high | 19.06 to 20.89 | 19.86 | fast | stability | A3 extracted |
+| Phase margin of each buffer, ph high | at least 55 deg | 60.9 deg | slow | stability | A3 extracted |
+| Pairs' and cascodes' margin at balance, both phases | at least 20 mV | 55.1 mV | fast | headroom | A3 extracted |
+| The same at both full-scale ends | at least 0 mV | 36.1 mV | fast | headroom | A3 extracted |
+| The same at the ends, 30 samples | at least 0 mV | 32.1 mV | fast, sample 16 | headroom | A3 extracted |
+| The same at the ends, 30 samples, slow transistors at 85 C | at least 0 mV | 39.1 mV | slow_hot, sample 30 | headroom | A3 extracted |
 | Chopped power, clk 1.2 MHz | at most 11 uW | 9.53 uW | tt | chop | A3 extracted |
-| Chopped noise at 1 kHz, estimate from .noise | at most 130 nV/rtHz | 110.4 nV/rtHz | tt | noise | A3 extracted, estimate |
-| Chopped offset sigma at the strobes, 30 samples | at most 0.1 mV | 0.0501 mV | tt | chop_offset | A3 extracted, core in Icarus |
-| Ripple at out, peak to peak, every sample of 30 | at most 8 mV | 3.97 mV | tt, sample 23 | chop_offset | A3 extracted, core in Icarus |
-| Chopped gain at 3 sigma, 30 samples | 25.6 to 26.4 dB | 25.838 to 26.074 dB | fast | chop_spread | A3 extracted, core in Icarus |
+| Chopped noise at 1 kHz, estimate from .noise | at most 130 nV/rtHz | 119.4 nV/rtHz | tt | noise | A3 extracted, estimate |
+| Chopped offset sigma at the strobes, 30 samples | at most 0.1 mV | 0.0529 mV | tt | chop_offset | A3 extracted, core in Icarus |
+| Ripple at out, peak to peak, every sample of 30 | at most 8 mV | 3.53 mV | tt, sample 23 | chop_offset | A3 extracted, core in Icarus |
+| Chopped gain at 3 sigma, 30 samples | 25.6 to 26.4 dB | 25.831 to 26.065 dB | fast | chop_spread | A3 extracted, core in Icarus |
 | Back within 1 mV at the strobes after chop toggles, clk running, channel without mismatch | at most 500 us | 2.84 us | every corner | chop_settle | A3 extracted, core in Icarus |
-| Back within 1 mV at the strobes after a 10 us pd pulse, chopped | at most 500 us | 47.9 us | fast | chop_settle | A3 extracted, core in Icarus |
+| Back within 1 mV at the strobes after a 10 us pd pulse, chopped | at most 500 us | 56.3 us | fast | chop_settle | A3 extracted, core in Icarus |
 
-The current with pd high at fast splits into 5.6 nA in the header and clamp of the core's supply, 3.5 nA in the rest of the always-on stage and 22.8 nA in the rest of the channel, as the pd bench prints at the operating point (31.8 nA in all). The stretch CMRR row is missed in 51 of 90 samples. The clock logic's own rows hold it alone, with the always-on stage as transistors and the core in each of its views (sabinamp design notes, section 18). The chopped buffers' rows and the changes that they needed are in the sabinamp design notes, section 19. In the chopped mode the two phases' strobes differ by up to 87 % of the ripple, 3.04 mV in the sample of the largest ripple, as out follows the ripple about 0.5 us late (section 19.7 of the design notes). The offset row reads the mean of both phases. The settling after chop toggles is read on the channel without mismatch, where a change of mode moves out by well under 1 mV. On a chip out steps at each change of mode by 20 times the buffers' continuous offset, which chopping removes while chop is high, and the step settles with the channel's bandwidth. That settling was not measured over mismatch. The chopped gain at clk 0.8 MHz, a record outside CI (`make records`, bench chop_clk_low, core in Icarus), is 25.982, 25.990 and 25.951 dB at tt, slow and fast.
+The current with pd high at fast splits into 5.6 nA in the header and clamp of the core's supply, 3.5 nA in the rest of the always-on stage and 22.4 nA in the rest of the channel, as the pd bench prints at the operating point (31.4 nA in all). The stretch CMRR row is missed in 43 of 90 samples. The clock logic's own rows hold it alone, with the always-on stage as transistors and the core in each of its views (sabinamp design notes, section 18). The chopped buffers' rows and the changes that they needed are in the sabinamp design notes, section 19. In the chopped mode the two phases' strobes differ by up to 86 % of the ripple, 2.69 mV in the sample of the largest ripple, as out follows the ripple about 0.5 us late (section 19.7 of the design notes). The offset row reads the mean of both phases. The settling after chop toggles is read on the channel without mismatch, where a change of mode moves out by well under 1 mV. On a chip out steps at each change of mode by 20 times the buffers' continuous offset, which chopping removes while chop is high, and the step settles with the channel's bandwidth. That settling was not measured over mismatch. The chopped gain at clk 0.8 MHz, a record outside CI (`make records`, bench chop_clk_low, core in Icarus), is 25.977, 25.985 and 25.943 dB at tt, slow and fast (`signoff sim records/sabinamp.toml chop_clk_low --corner C --samples 0` on the cells of 0fdf91c).
 
 The drawn block's own figures are listed below. Area and wiring capacitance come from the lvs and pex checks of `signoff run signoff/sabinamp_diffamp.toml`, and the kit rules from `make kit-rules` (tests/kit_rules.py on the built GDS).
 
@@ -137,18 +139,20 @@ The drawn block's own figures are listed below. Area and wiring capacitance come
 
 Every figure not met, every part not built yet, and every fault found in the sign-off command or the kit's decks (rows whose reason starts with 'tool:') is listed in `signoff/pending`, which the test command prints. The design choices and the failures met on the way are in doc/design_notes.rst, the reviews in doc/design_review.rst, and the runs at the crossings of the supply, temperature and passive corners in doc/crossings.rst.
 
-The runs at the crossings of the supply, temperature and passive corners (`make crossings`, outside CI, on the cells of 20d9fdf, A3 extracted) give the figures below, each the worst of its bench at that crossing. fast_low_supply is ff at 1.14 V and 85 C with fast passives, slow_fast_passives is ss at 1.14 V and -20 C with fast passives, and fast_slow_passives is ff at 1.14 V and 85 C with slow passives.
+The runs at the crossings of the supply, temperature and passive corners (`make crossings`, outside CI, on the cells of 8425e74, A3 extracted; the startup figures from `signoff sim crossings/sabinamp.toml startup --corner NAME --samples 0` at 0d60974, whose bench has a step limit of 5 us) give the figures below, each the worst of its bench at that crossing. fast_low_supply (FLS) is ff at 1.14 V and 85 C with fast passives, slow_fast_passives (SFP) is ss at 1.14 V and -20 C with fast passives, fast_slow_passives (FSP) is ff at 1.14 V and 85 C with slow passives, slow_hot (SH) is ss at 1.14 V and 85 C with slow passives, and typical_hot_high_supply (THH) is tt at 1.26 V and 85 C.
 
-| Figure | Limit | fast_low_supply | slow_fast_passives | fast_slow_passives | Bench |
-|---|---|---|---|---|---|
-| Gain at 10 Hz | 25.6 to 26.4 dB | 25.96 dB | 25.98 dB | 25.98 dB | ac |
-| Bandwidth into 2 pF | at least 5 kHz | 19.0 kHz | 26.5 kHz | 16.5 kHz | ac |
-| Smallest phase margin of the three op-amps | at least 55 deg | 64.2 deg | 60.6 deg | 68.5 deg | stability |
-| Phase margin, difference amplifier alone | at least 55 deg | 65.3 deg | 67.0 deg | 73.4 deg | diffamp_loop |
-| CMRR at 100 Hz, 30 samples | at least 65 dB | 67.6 dB | 73.1 dB | 67.6 dB | cmrr |
-| Full-scale sweep gain | 25.6 to 26.4 dB | 25.96 dB | 25.98 dB | 25.98 dB | function |
-| Start-up after pd release | at most 500 us | 51.9 us | 39.3 us | 58.3 us | startup |
-| Pairs' and cascodes' margin at the ends, 30 samples | at least 0 mV | 17.2 mV | 54.3 mV | 19.2 mV | headroom |
+| Figure | Limit | FLS | SFP | FSP | SH | THH | Bench |
+|---|---|---|---|---|---|---|---|
+| Gain at 10 Hz | 25.6 to 26.4 dB | 25.96 dB | 25.97 dB | 25.98 dB | 25.97 dB | 25.97 dB | ac |
+| Bandwidth into 2 pF | at least 5 kHz | 16.5 kHz | 22.6 kHz | 14.5 kHz | 14.0 kHz | 15.4 kHz | ac |
+| Smallest phase margin of the three op-amps | at least 55 deg | 64.1 deg | 61.0 deg | 68.6 deg | 69.0 deg | 68.1 deg | stability |
+| Phase margin, difference amplifier alone | at least 55 deg | 65.3 deg | 67.0 deg | 73.4 deg | 73.0 deg | 69.3 deg | diffamp_loop |
+| CMRR at 100 Hz, 30 samples | at least 65 dB | 72.9 dB | 73.3 dB | 72.6 dB | 70.8 dB | 72.4 dB | cmrr |
+| Full-scale sweep gain | 25.6 to 26.4 dB | 25.95 dB | 25.97 dB | 25.98 dB | 25.96 dB | 25.96 dB | function |
+| Start-up after pd release | at most 500 us | 54.6 us | 41.1 us | 62.1 us | 65.1 us | 58.7 us | startup |
+| Pairs' and cascodes' margin at the ends, 30 samples | at least 0 mV | 17.0 mV | 70.6 mV | 32.9 mV | 39.1 mV | 41.9 mV | headroom |
+
+In the make crossings run itself the startup bench stopped with "timestep too small" at typical_hot_high_supply, which the step limit mends (sabinamp design notes, section 19.9). Over a scratch grid of 34 corners (ss, tt and ff at both supply ends and at -20, 27 and 85 C, and the passive crossings at both supply and temperature ends) the cmrr bench's worst sample of 30 reads 70.35 dB, at ss, 1.14 V, 85 C with fast passives (doc/crossings.rst, section 6).
 
 ## 3 Use
 
@@ -166,4 +170,4 @@ The project's tests, the kit-rule figures of the drawn block and the whole sign-
 make test
 ```
 
-`make model-check`, which `make test` also runs, runs the model's gain, recovery and full bridge sweep testbenches in Icarus on the model's typical defaults. `make plots` draws the datasheet's typical curves, and `make records` runs the recorded cases outside normal operation (ADC reconnect, pd pulse, supply ramp, open iref) and the chopped channel at clk 0.8 MHz, both outside CI. `make pair-noise` repeats the one-device noise run of the input pair. `make crossings` runs the channel's ac, stability, startup and function benches, its headroom and cmrr benches over 30 samples, and the difference amplifier's loop bench at the crossings of the supply, temperature and passive corners, outside CI, and doc/crossings.rst gives their figures. `make logic` runs the kit's stock OpenROAD flow on the clock core (slow and fast Liberty) and writes its routed netlist into spice/sabinamp_chopcore.spice and spice/sabinamp_chopcore.v, outside CI. `make icarus` compiles the core's Icarus view into build/icarus, and `make sim` and `make test` run it first. `.ci/run` installs what the tests need and calls `make test`, which took 25.7 minutes (1541 s) on a clean clone with eight cores in the run that the results above come from. Of these, `signoff run signoff/sabinamp.toml` took 1442 s: 900 s for the rows, in which the chopped gain bench takes about 8 minutes a corner, and 542 s for the planted faults, and `signoff run signoff/sabinamp_crossing.toml` took 34 s.
+`make model-check`, which `make test` also runs, runs the model's gain, recovery and full bridge sweep testbenches in Icarus on the model's typical defaults. `make plots` draws the datasheet's typical curves, and `make records` runs the recorded cases outside normal operation (ADC reconnect, pd pulse, supply ramp, open iref) and the chopped channel at clk 0.8 MHz, both outside CI. `make pair-noise` repeats the one-device noise run of the input pair. `make crossings` runs the channel's ac, stability, startup and function benches, its headroom and cmrr benches over 30 samples, and the difference amplifier's loop bench at five crossings of the supply, temperature and passive corners, outside CI, and doc/crossings.rst gives their figures. `make logic` runs the kit's stock OpenROAD flow on the clock core (slow and fast Liberty) and writes its routed netlist into spice/sabinamp_chopcore.spice and spice/sabinamp_chopcore.v, outside CI. `make icarus` compiles the core's Icarus view into build/icarus, and `make sim` and `make test` run it first. `.ci/run` installs what the tests need and calls `make test`, which took 21.9 minutes (1314 s) on a clean clone with eight cores in the run that the results above come from. Of these, `signoff run signoff/sabinamp.toml` took 1159 s: 753 s for the rows, in which the chopped gain bench takes about 8 minutes a corner, and 406 s for the planted faults, and `signoff run signoff/sabinamp_crossing.toml` took 92 s.
