@@ -1525,11 +1525,12 @@ at the strobes folds, and no transient noise run checks it.
        deck), 27.7 mV over vdsat and about 5 UT at 85 C, and their
        mismatch let the common mode through.
      - The pairs run at a lower W/L, which raises their vsg and so tail
-       and their vsd at every corner, with vcas unchanged.
+       and their vsd at every corner read (by 23 to 31 mV), with vcas
+       unchanged.
        Attempt 1, 30u/6u (W/L 5, twice the area): 70.2 dB at slow_hot,
        but the buffers' phase margins fell to 52.2 to 54.4 degrees at tt,
        slow and fast, against 55. Attempt 2, kept: 20u/4.5u (90 um2,
-       W/L 4.4), 26 mV more vsd and 51.4 mV over vdsat at slow_hot.
+       W/L 4.4), 31 mV more vsd and 51.4 mV over vdsat at slow_hot.
        Over the scratch grid the worst sample reads 70.35 dB (ss, 1.14 V,
        85 C, fast passives). gm/id falls from 26.8 to 22.9, so the noise
        at tt reads 202.2 nV/rtHz against 194.2 (``signoff sim`` at tt).

@@ -418,5 +418,5 @@ were found by runs at crossings of the specification's ranges.
      - At ss, 1.14 V, 85 C CMRR fell to 62.9 dB: the pairs kept 5 UT of
        vsd.
      - high
-     - Pairs 20u/4.5u, same area, 26 mV more vsd.
+     - Pairs 20u/4.5u, same area, 23 to 31 mV more vsd.
      - cmrr_slow_hot over 30 samples, 70.8 dB at worst (CI run).

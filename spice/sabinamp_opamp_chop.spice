@@ -16,9 +16,10 @@ XMload  out    ibias  vdd   vdd  sg13_lv_pmos w=16u  l=10u ng=8 ; 8 units, 1.34 
 * input chopper and pair
 xch1    inp    inn    gatep  gaten  ph phb vdd vss sabinamp_chopper w=0.15u l=0.13u
 * The pair has the area of sabinamp_opamp's at W/L 4.4, not 10: the higher
-* vsg lifts tail by 26 mV at every corner, which the pair keeps as vsd
-* above the cascodes' sources. At W/L 10 it keeps only 5 UT of vsd at 85 C,
-* where its mismatch lets the common mode through.
+* vsg lifts tail by 26 mV at tt (23 mV at ss, -20 C and 31 mV at ss and ff,
+* 85 C), which the pair keeps as vsd above the cascodes' sources. At W/L 10
+* it keeps only 5 UT of vsd at 85 C, where its mismatch lets the common mode
+* through.
 XMinp   drainp gatep  tail   vdd    sg13_lv_pmos w=20u  l=4.5u ng=4 ; 90 um2, vsg 419 mV, vsd 193 mV, gm/id 22.9, gm 11.5 uS
 XMinn   drainn gaten  tail   vdd    sg13_lv_pmos w=20u  l=4.5u ng=4
 
