@@ -27,7 +27,7 @@ sim: layout icarus
 pair-noise:
 	mkdir -p build/pair_noise
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/pair_noise/
-	cd build/pair_noise && for size in "30u 3u 4" "20u 2u 2"; do \
+	cd build/pair_noise && for size in "30u 3u 4" "20u 2u 2" "20u 4.5u 4"; do \
 	  set -- $$size; \
 	  echo "pair device w=$$1 l=$$2 ng=$$3"; \
 	  sed -e "s/^.param wpair = .*/.param wpair = $$1/" -e "s/^.param lpair = .*/.param lpair = $$2/" \

@@ -17,6 +17,27 @@ xdut vdd 0 inp inn ref out iref pd clk chop sample sabinamp
 * 1 TOhm shunt on every node brings it back.
 .option pivrel=1e-2 rshunt=1e12
 
+* A3's saturation replicas
+* Extraction renumbers A3's devices, so each one that must stay saturated
+* has a replica of its size, without mismatch, on copies of A3's nets. The
+* copies load nothing, and the replicas sit after the channel so that the
+* channel's mismatch draws stay as they were.
+erep_vdd    rep_vdd    0 vdd                  0 1
+erep_ibias  rep_ibias  0 xdut.ib_a3           0 1
+erep_tail   rep_tail   0 xdut.xdiff.xa3_tail  0 1
+erep_pmid   rep_pmid   0 xdut.xdiff.pmid      0 1
+erep_nmid   rep_nmid   0 xdut.xdiff.nmid      0 1
+erep_first  rep_first  0 xdut.xdiff.xa3_first 0 1
+erep_mirror rep_mirror 0 xdut.xdiff.xa3_mirror 0 1
+erep_out1   rep_out1   0 xdut.xdiff.xa3_out1  0 1
+erep_out    rep_out    0 out                  0 1
+xrep_tail rep_tail   rep_ibias  rep_vdd  rep_vdd  sg13_lv_pmos w=8u   l=10u ng=4 mm_ok=0
+xrep_load rep_out    rep_ibias  rep_vdd  rep_vdd  sg13_lv_pmos w=16u  l=10u ng=8 mm_ok=0
+xrep_inp  rep_first  rep_pmid   rep_tail rep_tail sg13_lv_pmos w=30u  l=3u  ng=4 mm_ok=0
+xrep_inn  rep_mirror rep_nmid   rep_tail rep_tail sg13_lv_pmos w=30u  l=3u  ng=4 mm_ok=0
+xrep_outt rep_first  rep_mirror rep_out1 0        sg13_lv_nmos w=40u  l=2u  ng=4 mm_ok=0
+xrep_cs   rep_out    rep_first  0        0        sg13_lv_nmos w=1.7u l=8u       mm_ok=0
+
 .control
 op
 let bridge_mv = 1000*(v(inp)-v(inn))
@@ -48,24 +69,16 @@ foreach dev xma1_c xma2_c xma3_c xma1_1 xma2_1 xma3_1
   let sat_margin_mv = min(sat_margin_mv, 1000*margin)
 end
 
-* A3 is extracted, and extraction renumbers its devices, so each vds comes
-* from A3's nets and each vdsat from A1's twin, which carries the same
-* current at nearly the same terminal voltages.
-let vds_a3 = vector(6)
-let vds_a3[0] = v(vdd)-v(xdut.xdiff.xa3_tail)
-let vds_a3[1] = v(vdd)-v(out)
-let vds_a3[2] = v(xdut.xdiff.xa3_tail)-v(xdut.xdiff.xa3_first)
-let vds_a3[3] = v(xdut.xdiff.xa3_tail)-v(xdut.xdiff.xa3_mirror)
-let vds_a3[4] = v(xdut.xdiff.xa3_first)-v(xdut.xdiff.xa3_out1)
-let vds_a3[5] = v(out)
-let vdsat_a1 = vector(6)
-let vdsat_a1[0] = @n.xdut.xa1.xmtail.nsg13_lv_pmos[vdss]
-let vdsat_a1[1] = @n.xdut.xa1.xmload.nsg13_lv_pmos[vdss]
-let vdsat_a1[2] = @n.xdut.xa1.xminp.nsg13_lv_pmos[vdss]
-let vdsat_a1[3] = @n.xdut.xa1.xminn.nsg13_lv_pmos[vdss]
-let vdsat_a1[4] = @n.xdut.xa1.xmoutt.nsg13_lv_nmos[vdss]
-let vdsat_a1[5] = @n.xdut.xa1.xmcs.nsg13_lv_nmos[vdss]
-let sat_a3_mv = 1000*vecmin(vds_a3-vdsat_a1)
+* A3's margins from its replicas
+let sat_a3_mv = 1e6
+foreach dev xrep_tail xrep_load xrep_inp xrep_inn
+  let margin = @n.{$dev}.nsg13_lv_pmos[vds]-@n.{$dev}.nsg13_lv_pmos[vdss]
+  let sat_a3_mv = min(sat_a3_mv, 1000*margin)
+end
+foreach dev xrep_outt xrep_cs
+  let margin = @n.{$dev}.nsg13_lv_nmos[vds]-@n.{$dev}.nsg13_lv_nmos[vdss]
+  let sat_a3_mv = min(sat_a3_mv, 1000*margin)
+end
 print sat_a3_mv
 let sat_margin_mv = min(sat_margin_mv, sat_a3_mv)
 print sat_margin_mv
