@@ -7,12 +7,10 @@ temperature and the passive corners move together with the MOS process.
 The specification's ranges (supply 1.14 to 1.26 V, temperature -20 to
 85 C) also allow them to cross. Each block's shortest benches were run once
 at five of these crossings, outside CI, and the CMRR limit is also held in
-CI at two of them. The figures below are from ``make crossings`` on the
-cells of commit 8425e74, with the difference amplifier as its extracted
-layout, except the startup bench's, which come from
-``signoff sim crossings/sabinamp.toml startup --corner NAME --samples 0``
-at 0d60974, whose bench has the step limit of 5 us. Section 5 keeps the
-phase margins of the schematic from before the block was drawn.
+CI at two of them. The figures below are from one ``make crossings`` at
+commit c10f6c1, with the difference amplifier as its extracted layout, and
+the target passed. Section 5 keeps the phase margins of the schematic from
+before the block was drawn.
 
 1. Crossing corners
 ===================
@@ -54,8 +52,8 @@ crossing as ``signoff sim CONFIG BENCH --corner NAME --samples N`` and
 keeps each output in ``build/crossings/BENCH.NAME.log``. A missed row is
 printed and does not stop the target. A row with no value, or a run that
 signoff stops, fails it. The benches, their configurations and their
-samples are given below. The run at 8425e74 took 29.8 minutes, sharing
-the eight cores with a CI run and scratch runs.
+samples are given below. The run at c10f6c1 took 26 minutes, sharing
+the eight cores with a CI run.
 
 ============  ===============================  =======  =======================
 Bench         Configuration                    Samples  Block
@@ -69,12 +67,6 @@ cmrr          crossings/sabinamp.toml          30       channel, A3 extracted
 diffamp_loop  crossings/sabinamp_diffamp.toml  none     difference amplifier
                                                         alone, extracted
 ============  ===============================  =======  =======================
-
-In that run the startup bench gave no figures at typical_hot_high_supply:
-each of its runs stopped at clk's second edge before the release with
-"timestep too small", and the target failed. The bench now limits its
-step to 5 us (sabinamp design notes, section 19.9), and its figures below
-are from the runs named above.
 
 3. Channel
 ==========
@@ -239,7 +231,7 @@ at worst at slow_hot. CI holds it at slow_hot and at fast_slow_passives
 too, in the rows cmrr_slow_hot (70.81 dB at sample 12) and
 cmrr_fast_slow_passives (72.61 dB at sample 24), and the saturation at the
 ends over 30 samples at slow_hot in sat_end_mismatch_slow_hot (39.08 mV at
-sample 30), all in the clean-clone CI run at 0d60974. The stretch CMRR row
+sample 30), all in the clean-clone CI run at c10f6c1. The stretch CMRR row
 misses at every crossing, as at the locked corners, in 13 to 18 samples of
 30.
 

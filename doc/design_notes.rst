@@ -20,15 +20,17 @@ Device             10 Hz            1 kHz            100 kHz (floor)
 =================  ===============  ===============  ================
 20u/2u, ng=2       1145 nV/rtHz     122 nV/rtHz      44 nV/rtHz
 30u/3u, ng=4       768 nV/rtHz      88 nV/rtHz       43 nV/rtHz
+20u/4.5u, ng=4     778 nV/rtHz      90 nV/rtHz       47 nV/rtHz
 =================  ===============  ===============  ================
 
 At the planned 40 um2 the flicker part at 1 kHz is 114 nV/rtHz, well above
 the 60 nV/rtHz first assumed for it, and the flicker corner lies near 7 kHz.
 The noise bench read 259 nV/rtHz at tt with that pair (first full run),
-inside the specification's 300 but far from the 150 stretch. The pair was enlarged to
-30u/3u (90 um2), which reads 194 nV/rtHz in the full run. The stretch row
-is still missed, and the chopped input stage of later work is the intended
-fix.
+inside the specification's 300 but far from the 150 stretch. The pair was
+enlarged to 30u/3u (90 um2), which read 194 nV/rtHz in the full run. A1 and
+A2 now carry the same area at 20u/4.5u for headroom at 85 C (section 19.9),
+and the noise row reads 202.2 nV/rtHz (clean-clone CI run at 0d60974). The
+stretch row is still missed in the continuous mode, in which it is read.
 
 2. Loaded open-loop gain of the buffers
 =======================================
@@ -93,7 +95,9 @@ stability benches at tt and fast). The load was raised to eight units
 (1.6 uA), which the budget had allowed for stability at full scale. Power
 rises from the budgeted 8.2 uW to 9.65 uW (power bench, tt), inside the 12 uW
 of the specification. Section 13 later scaled every op-amp's current by
-0.84, so the second stage now runs at 1.34 uA and the channel at 8.12 uW.
+0.84, so the second stage now runs at 1.34 uA. The channel then drew
+8.12 uW, and with the chopped buffers of section 19 it draws 9.02 uW
+(power bench, tt, clean-clone CI run at 0d60974).
 
 4. Nulling resistor
 ===================
@@ -265,10 +269,12 @@ channel.
   72.87 dB at tt (ac bench).
 - The ac bench stopped with "no such device" once A3 was extracted, because
   extraction renumbers the devices and flattens A3's nets (xa3.first
-  becomes xa3_first). The saturation margin of A3 now takes each vds from
-  A3's nets and each vdsat from A1's twin device, which carries the same
-  current. At fast it reads 27.395 mV, against 27.393 mV from A3's own
-  devices on the schematic (ac bench, full runs before and after).
+  becomes xa3_first). The saturation margin of A3 then took each vds from
+  A3's nets and each vdsat from A1's twin device, which carried the same
+  current. At fast it read 27.395 mV, against 27.393 mV from A3's own
+  devices on the schematic (ac bench, full runs before and after). Once A1
+  became the chopped cell it was no longer A3's twin, and the bench now
+  reads A3's margins from replicas of its devices (section 19.9).
 - The extraction adds 1086 fF, of which 752 fF sits on the floating nodes
   that Magic makes for the bodies of the 34 rhigh units and 8 rppd segments.
   Each such node couples about 0.05 fF to the resistor's ends. pmid and
@@ -1195,16 +1201,16 @@ loops alone keep more than 120 degrees. The signed gains are read at
 balance. Without mismatch both phases give the same figures: with all
 three choppers swapped each device takes its mirror image's place, and the
 matched pairs make that the same circuit. The figures are listed below
-from the clean-clone CI run of section 19.9, with the bench repaired as
-described there.
+from the clean-clone CI run at 0d60974, with the bench repaired as
+section 19.9 describes.
 
 =====================================  ==========  ==========  ==========
 Figure, ph low and ph high             tt          slow        fast
 =====================================  ==========  ==========  ==========
-Margin, inp buffer                     63.96 deg   59.01 deg   67.40 deg
-Margin, inn buffer                     65.00 deg   59.47 deg   70.15 deg
-Signed gain from inp                   19.925      19.940      19.874
-Signed gain from inn                   19.926      19.940      19.874
+Margin, inp buffer                     64.38 deg   60.89 deg   66.19 deg
+Margin, inn buffer                     65.40 deg   61.33 deg   68.83 deg
+Signed gain from inp                   19.915      19.929      19.860
+Signed gain from inn                   19.915      19.930      19.860
 =====================================  ==========  ==========  ==========
 
 With the 1 um cascodes and the 187 kOhm nulling resistor the margins were
@@ -1561,14 +1567,26 @@ at the strobes folds, and no transient noise run checks it.
      - startup.sp limits the step to 5 us. The bench reads 49.35, 47.80 and
        54.14 us at tt, slow and fast with it (``signoff sim``), against
        53.57, 52.22 and 58.05 us in the CI run at 8425e74 without it.
+   * - The ac bench judged A3's saturation against vdsat of the wrong
+       devices.
+     - Extraction renumbers A3's devices, so the bench took each vdsat from
+       A1's device of the same name. Since the chopped buffers A1 carries
+       half again A3's tail current, and its pair is 20u/4.5u against
+       A3's 30u/3u.
+     - Each of A3's checked devices has a replica of its own size in
+       ac.sp, without mismatch, on copies of A3's nets. The margin at fast
+       moves from 32.57 to 32.56 mV, because the binding device, XMoutt,
+       runs at the same current density in both cells (60u/2u at half
+       again the current against 40u/2u), and no mismatch sample of
+       saturation_mismatch moves by more than 0.03 mV (``signoff sim``).
 
 19.10 Open points
 -----------------
 
-- In the continuous mode vddl stays on and the core leaks in reset, 7.5 nA
-  at tt and 163 nA at fast. The power row counts it (9.02 uW at tt against
-  8.12 uW before the chopped buffers, whose tail carries half again the
-  plain cell's current).
+- In the continuous mode vddl stays on and the core leaks in reset, 7.4 nA
+  at tt and 163 nA at fast (chopclk bench, clean-clone CI run at 0d60974).
+  The power row counts it (9.02 uW at tt against 8.12 uW before the
+  chopped buffers, whose tail carries half again the plain cell's current).
 - The strobes sit about 54 degrees away from the ripple's crossings of
   its mean (section 19.7). A strobe at the crossing, or a second strobe
   per half period, is for the clock logic's next revision.

@@ -10,7 +10,7 @@ through it at the worst corner. The findings, their fixes and the run that
 covers each are given in the following table. "Full run" means
 ``signoff run signoff/sabinamp.toml`` with the difference amplifier
 extracted, and the figures quoted are its worst corner in the clean-clone
-CI run at 0d60974.
+CI run at c10f6c1.
 
 .. list-table::
    :header-rows: 1
@@ -38,8 +38,9 @@ CI run at 0d60974.
      - high
      - The NTC temperature is a bench parameter, held at 25 C in every bench
        but function.
-     - Every bench prints the bridge voltage, below 1e-6 mV at balance at
-       every corner in the full run.
+     - Every bench prints the bridge voltage. At balance it reads below
+       1e-6 mV at every corner and below 1e-4 mV in every mismatch sample
+       of the full run.
    * - R3
      - At the fast corner a weak-inversion NMOS mirror leaves saturation and
        the channel gain drops to about 24 dB.
@@ -78,7 +79,7 @@ CI run at 0d60974.
      - medium
      - Quad legs of 1 MOhm, and the open-loop gain is measured in place with
        the real loads.
-     - Ac bench rows aol_buffer and aol_diffamp. The gain row reads 25.97 dB
+     - Ac bench rows aol_buffer and aol_diffamp. The gain row reads 25.96 dB
        at fast. The model, built on the loaded open-loop gains, agrees with
        the channel within 0.001 dB at every corner (model bench).
    * - R8
@@ -87,7 +88,7 @@ CI run at 0d60974.
      - A command bench that simulates the blocks in place and runs the model
        in Icarus.
      - The model bench (benches/model.py), row model_gain at every corner.
-       The model and the channel differ by 0.0009 dB at worst (fast).
+       The model and the channel differ by 0.0003 dB at worst (fast).
    * - R9
      - The drawn difference amplifier has no configuration of kind analog.
      - medium
@@ -98,17 +99,19 @@ CI run at 0d60974.
      - The noise budget understated the input op-amps and had no source for
        flicker.
      - low
-     - Flicker taken from a one-device run, and the pair enlarged to 30u/3u.
-     - ``make pair-noise`` (88 nV/rtHz for one device at 1 kHz) and the noise
-       row, 200 nV/rtHz at tt. The 150 nV/rtHz stretch is missed.
+     - Flicker taken from a one-device run, and the pair enlarged to 90 um2
+       (30u/3u, and 20u/4.5u in A1 and A2 since the design notes, section
+       19.9).
+     - ``make pair-noise`` (88 and 90 nV/rtHz for one device at 1 kHz) and
+       the noise row, 202 nV/rtHz at tt. The 150 nV/rtHz stretch is missed.
    * - R11
      - Beyond full scale the output folds back at the fast corner.
      - low
      - Quad legs of 1 MOhm, and the model takes its output limits from an
        overdrive bench.
      - Overdrive bench with own rows on the output limits, fold-back and
-       recovery at every corner. The output clips at 0.075 and 1.057 V at
-       fast, and the largest fall between neighbouring points is 0.032 mV
+       recovery at every corner. The output clips at 0.073 and 1.109 V at
+       fast, and the largest fall between neighbouring points is 0.034 mV
        (slow). The model takes its limits from its own bench's sweep, and
        plot_sweep.png in the datasheet draws both.
    * - R12
@@ -157,8 +160,8 @@ column gives what each copy read.
        and function.
      - The startup bench measures the current from vdd, iref and ref with pd
        high.
-     - Own row pd_current (at most 50 nA, 16.1 nA at fast), and the planted
-       fault pd_ignored, which reads 6663 to 6882 nA over the three corners.
+     - Own row pd_current (at most 50 nA, 31.4 nA at fast), and the planted
+       fault pd_ignored, which reads 7369 to 7694 nA over the three corners.
 
 3. Cases from the review of the channel
 =======================================
@@ -195,7 +198,7 @@ crossing runs. The design notes give the attempts behind each.
        fast passives, which left 2.7 degrees for the drawn cell's parasitics.
      - Rz raised from 125 kOhm to 187 kOhm (design notes, section 8).
      - Stability bench at every corner (64.2 degrees at worst, at fast)
-       and the crossing runs (64.2 degrees at worst).
+       and the crossing runs (64.1 degrees at worst).
    * - C3
      - The gain row had 0.26 dB left at fast, because the buffers' loaded
        open-loop gain was 59.8 dB there.
@@ -203,14 +206,14 @@ crossing runs. The design notes give the attempts behind each.
        buffers' load (61.9 dB at fast then). The open-loop gain aim of
        66 dB was met later by the chopped buffers' cascodes (section 4,
        Repair 3).
-     - Gain and function rows with A3 extracted (25.97 and 25.96 dB at
-       fast), and the crossing runs (25.96 dB at worst).
+     - Gain and function rows with A3 extracted (25.96 and 25.95 dB at
+       fast), and the crossing runs (25.95 dB at worst).
    * - C4
      - The gain spread over mismatch reached 25.598 dB at 3 sigma below the
        mean at fast, set mostly by R1's two 16.8 um2 units.
      - Gain network units of 65.8 um2 (1.4u x 47u), four times the area.
      - Own row gain_spread, 3 sigma about the mean of 30 samples at tt,
-       slow and fast (25.85 dB at worst).
+       slow and fast (25.84 dB at worst).
 
 4. Cases from the review of the chopped mode
 ============================================
@@ -223,7 +226,7 @@ design notes, section 19), and the column on coverage gives the rows that
 now run. "Scratch run" means a run made during design and not part of the
 sign-off, figures marked ``signoff sim`` come from that command on one
 bench at the corners named, and "CI run" is the clean-clone run of the
-test command at 0d60974.
+test command at c10f6c1.
 
 .. list-table::
    :header-rows: 1
@@ -238,7 +241,7 @@ test command at 0d60974.
      - Two swaps on the signal path (CH1, CH2), and CH3 only exchanges the
        mirror's triode stacks, as in ``sabinamp_opamp_chop``.
      - Own rows chop_gain_inp_ph_low, chop_gain_inn_ph_low,
-       chop_gain_inp_ph_high, chop_gain_inn_ph_high (19.873 at worst,
+       chop_gain_inp_ph_high, chop_gain_inn_ph_high (19.860 at worst,
        fast) and chop_pm_buffer_p_ph_high, chop_pm_buffer_n_ph_high
        (60.9 degrees at worst, slow) on the stability bench, every
        corner (CI run). The planted fault ch2_swap_crossed (CH2's swap
@@ -288,8 +291,8 @@ test command at 0d60974.
      - An open iref read as a balanced bridge (out near 0.42 to 0.46 V).
      - ``sabinamp_irefmonitor`` pulls out to vss when the iref pin falls
        with pd low (design notes, section 15).
-     - Own row iref_open at every corner (0.30, 0.32 and 0.53 mV at tt,
-       slow and fast from ``signoff sim``).
+     - Own row iref_open at every corner (0.31, 0.33 and 0.53 mV at tt,
+       slow and fast, CI run).
    * - Repair 2
      - The difference amplifier's loop bench stood in for A1 and A2 with
        impedances fitted at 200 nA of bias.

@@ -60,7 +60,7 @@ The drawn difference amplifier is 157.5 um by 122.3 um (19269 um2). Its quad sta
 
 ## 2 Results
 
-The table below gives every row of the specification and the project's own rows from one `signoff run` of each configuration on a clean clone (CI run 2026-12-27 at 0d60974). The channel rows come from `signoff run signoff/sabinamp.toml`, in which the difference amplifier is its extracted layout (capacitance only) and A1, A2, the bias tree, the gain network and the clock logic are schematics with estimated wire loads, the clock core as the kit's standard-cell transistors. This view is called "A3 extracted" below, and "A3 extracted, core in Icarus" where the core is its routed netlist in Icarus. Every continuous row is read with chop low. The block row comes from `signoff run signoff/sabinamp_diffamp.toml` on the extracted cell alone, which also passes DRC on the kit's deck and LVS. The CMRR rows at fast transistors with slow passives (ff, 1.14 V, 85 C, resistors and capacitors wcs) and at slow transistors hot (ss, 1.14 V, 85 C, wcs), crossings of the specification's ranges, and the buffers' saturation at the ends at the second of them come from `signoff run signoff/sabinamp_crossing.toml` in the same view as the channel rows. Each figure is the worst of the typical, slow and fast corners unless a corner is named. The model rows compare the real-number model (model/sabinamp.sv), whose parameters the model bench takes from block runs at each corner, with the channel in the same run. The datasheet, doc/datasheet.rst, gives the new pins and the chopped figures measured so far, and otherwise still the figures of the channel before the chopped buffers entered it.
+The table below gives every row of the specification and the project's own rows from one `signoff run` of each configuration on a clean clone (CI run 2026-12-27 at c10f6c1). The channel rows come from `signoff run signoff/sabinamp.toml`, in which the difference amplifier is its extracted layout (capacitance only) and A1, A2, the bias tree, the gain network and the clock logic are schematics with estimated wire loads, the clock core as the kit's standard-cell transistors. This view is called "A3 extracted" below, and "A3 extracted, core in Icarus" where the core is its routed netlist in Icarus. Every continuous row is read with chop low. The block row comes from `signoff run signoff/sabinamp_diffamp.toml` on the extracted cell alone, which also passes DRC on the kit's deck and LVS. The CMRR rows at fast transistors with slow passives (ff, 1.14 V, 85 C, resistors and capacitors wcs) and at slow transistors hot (ss, 1.14 V, 85 C, wcs), crossings of the specification's ranges, and the buffers' saturation at the ends at the second of them come from `signoff run signoff/sabinamp_crossing.toml` in the same view as the channel rows. Each figure is the worst of the typical, slow and fast corners unless a corner is named. The model rows compare the real-number model (model/sabinamp.sv), whose parameters the model bench takes from block runs at each corner, with the channel in the same run. The datasheet, doc/datasheet.rst, gives the new pins and the chopped figures measured so far, and otherwise still the figures of the channel before the chopped buffers entered it.
 
 | Row | Limit | Result | Worst at | Bench | View |
 |---|---|---|---|---|---|
@@ -77,7 +77,7 @@ The table below gives every row of the specification and the project's own rows 
 | Power | at most 12 uW | 9.02 uW | tt | power | A3 extracted |
 | Noise at 1 kHz | at most 300 nV/rtHz | 202 nV/rtHz | tt | noise | A3 extracted |
 | Full-scale sweep gain, typical | 25.6 to 26.4 dB | 25.98 dB | tt | function | A3 extracted |
-| Full-scale sweep gain | 25.6 to 26.4 dB | 25.96 dB | fast | function | A3 extracted |
+| Full-scale sweep gain | 25.6 to 26.4 dB | 25.95 dB | fast | function | A3 extracted |
 | Start-up after pd release | at most 500 us | 54.1 us | fast | startup | A3 extracted |
 | Model gain against transistors | at most 0.2 dB | 0.0003 dB | fast | model | model and A3 extracted |
 | Chopped full-scale gain, clk 1.2 MHz | 25.6 to 26.4 dB | 25.94 dB (25.94 to 25.98) | fast | chop | A3 extracted |
@@ -139,7 +139,7 @@ The drawn block's own figures are listed below. Area and wiring capacitance come
 
 Every figure not met, every part not built yet, and every fault found in the sign-off command or the kit's decks (rows whose reason starts with 'tool:') is listed in `signoff/pending`, which the test command prints. The design choices and the failures met on the way are in doc/design_notes.rst, the reviews in doc/design_review.rst, and the runs at the crossings of the supply, temperature and passive corners in doc/crossings.rst.
 
-The runs at the crossings of the supply, temperature and passive corners (`make crossings`, outside CI, on the cells of 8425e74, A3 extracted; the startup figures from `signoff sim crossings/sabinamp.toml startup --corner NAME --samples 0` at 0d60974, whose bench has a step limit of 5 us) give the figures below, each the worst of its bench at that crossing. fast_low_supply (FLS) is ff at 1.14 V and 85 C with fast passives, slow_fast_passives (SFP) is ss at 1.14 V and -20 C with fast passives, fast_slow_passives (FSP) is ff at 1.14 V and 85 C with slow passives, slow_hot (SH) is ss at 1.14 V and 85 C with slow passives, and typical_hot_high_supply (THH) is tt at 1.26 V and 85 C.
+The runs at the crossings of the supply, temperature and passive corners (one `make crossings`, outside CI, at c10f6c1, A3 extracted) give the figures below, each the worst of its bench at that crossing. fast_low_supply (FLS) is ff at 1.14 V and 85 C with fast passives, slow_fast_passives (SFP) is ss at 1.14 V and -20 C with fast passives, fast_slow_passives (FSP) is ff at 1.14 V and 85 C with slow passives, slow_hot (SH) is ss at 1.14 V and 85 C with slow passives, and typical_hot_high_supply (THH) is tt at 1.26 V and 85 C.
 
 | Figure | Limit | FLS | SFP | FSP | SH | THH | Bench |
 |---|---|---|---|---|---|---|---|
@@ -152,7 +152,7 @@ The runs at the crossings of the supply, temperature and passive corners (`make 
 | Start-up after pd release | at most 500 us | 54.6 us | 41.1 us | 62.1 us | 65.1 us | 58.7 us | startup |
 | Pairs' and cascodes' margin at the ends, 30 samples | at least 0 mV | 17.0 mV | 70.6 mV | 32.9 mV | 39.1 mV | 41.9 mV | headroom |
 
-In the make crossings run itself the startup bench stopped with "timestep too small" at typical_hot_high_supply, which the step limit mends (sabinamp design notes, section 19.9). Over a scratch grid of 34 corners (ss, tt and ff at both supply ends and at -20, 27 and 85 C, and the passive crossings at both supply and temperature ends) the cmrr bench's worst sample of 30 reads 70.35 dB, at ss, 1.14 V, 85 C with fast passives (doc/crossings.rst, section 6).
+Over a scratch grid of 34 corners (ss, tt and ff at both supply ends and at -20, 27 and 85 C, and the passive crossings at both supply and temperature ends) the cmrr bench's worst sample of 30 reads 70.35 dB, at ss, 1.14 V, 85 C with fast passives (doc/crossings.rst, section 6).
 
 ## 3 Use
 
@@ -170,4 +170,4 @@ The project's tests, the kit-rule figures of the drawn block and the whole sign-
 make test
 ```
 
-`make model-check`, which `make test` also runs, runs the model's gain, recovery and full bridge sweep testbenches in Icarus on the model's typical defaults. `make plots` draws the datasheet's typical curves, and `make records` runs the recorded cases outside normal operation (ADC reconnect, pd pulse, supply ramp, open iref) and the chopped channel at clk 0.8 MHz, both outside CI. `make pair-noise` repeats the one-device noise run of the input pair. `make crossings` runs the channel's ac, stability, startup and function benches, its headroom and cmrr benches over 30 samples, and the difference amplifier's loop bench at five crossings of the supply, temperature and passive corners, outside CI, and doc/crossings.rst gives their figures. `make logic` runs the kit's stock OpenROAD flow on the clock core (slow and fast Liberty) and writes its routed netlist into spice/sabinamp_chopcore.spice and spice/sabinamp_chopcore.v, outside CI. `make icarus` compiles the core's Icarus view into build/icarus, and `make sim` and `make test` run it first. `.ci/run` installs what the tests need and calls `make test`, which took 21.9 minutes (1314 s) on a clean clone with eight cores in the run that the results above come from. Of these, `signoff run signoff/sabinamp.toml` took 1159 s: 753 s for the rows, in which the chopped gain bench takes about 8 minutes a corner, and 406 s for the planted faults, and `signoff run signoff/sabinamp_crossing.toml` took 92 s.
+`make model-check`, which `make test` also runs, runs the model's gain, recovery and full bridge sweep testbenches in Icarus on the model's typical defaults. `make plots` draws the datasheet's typical curves, and `make records` runs the recorded cases outside normal operation (ADC reconnect, pd pulse, supply ramp, open iref) and the chopped channel at clk 0.8 MHz, both outside CI. `make pair-noise` repeats the one-device noise run of the input pair at its three sizes (30u/3u in A3, 20u/4.5u in A1 and A2, and the first 20u/2u). `make crossings` runs the channel's ac, stability, startup and function benches, its headroom and cmrr benches over 30 samples, and the difference amplifier's loop bench at five crossings of the supply, temperature and passive corners, outside CI, and doc/crossings.rst gives their figures. `make logic` runs the kit's stock OpenROAD flow on the clock core (slow and fast Liberty) and writes its routed netlist into spice/sabinamp_chopcore.spice and spice/sabinamp_chopcore.v, outside CI. `make icarus` compiles the core's Icarus view into build/icarus, and `make sim` and `make test` run it first. `.ci/run` installs what the tests need and calls `make test`. In the run that the results above come from it took 27.7 minutes on a clean clone with eight cores, which a `make crossings` run shared. Of these, `signoff run signoff/sabinamp.toml` took 1475 s: 993 s for the rows, in which the chopped gain bench takes about 8 minutes a corner, and 481 s for the planted faults, and `signoff run signoff/sabinamp_crossing.toml` took 137 s.
