@@ -78,6 +78,26 @@ def test_icarus_channel_matches_the_channel():
     assert channel_view(renamed, {}) == channel_view(channel["elements"], {})
 
 
+def test_ac_replicas_match_a3():
+    # The ac bench reads A3's saturation from replicas, which must keep A3's
+    # sizes and terminals as sabinamp_opamp changes.
+    opamp = {name.lower(): (nodes, model, params)
+             for name, nodes, model, params in read_cells([ROOT / "spice" / "sabinamp_opamp.spice"])
+             ["sabinamp_opamp"]["elements"]}
+    deck = (ROOT / "benches" / "ac.sp").read_text().split(".control")[0]
+    replicas = {name.lower(): (nodes, model, params)
+                for name, nodes, model, params in parse(deck, top=True)[TOP]["elements"]
+                if name.lower().startswith("xrep_")}
+    in_diffamp = {"inp": "pmid", "inn": "nmid", "vss": "0"}
+    assert set(replicas) == {"xrep_tail", "xrep_load", "xrep_inp", "xrep_inn", "xrep_outt", "xrep_cs"}
+    for name, (nodes, model, params) in replicas.items():
+        cell_nodes, cell_model, cell_params = opamp["xm" + name.removeprefix("xrep_")]
+        assert model == cell_model
+        assert [n.removeprefix("rep_") for n in nodes] == [in_diffamp.get(n, n) for n in cell_nodes]
+        assert {k: params.get(k) for k in ("w", "l", "ng")} == {k: cell_params.get(k) for k in ("w", "l", "ng")}
+        assert params["mm_ok"] == "0"
+
+
 @pytest.mark.parametrize("case, fault", [
     ("m_on_own_cell.spice", "m= on the project's own"),
     ("short_channel.spice", "L 0.1 um outside"),
